@@ -1,0 +1,31 @@
+* DAHL whole loop, -6 dBFS sine
+
+.param vddd=1.2
+.param ripple=0 clock_delay=1n clock_stop=1 clock_start=1
+.param full_scale=0.4
+.param amplitude_fs=0.5
+* Bin 5 of a 1024-clock record, so the tone is coherent with the window
+.param tone_hz={5 * 2e9 / 1024}
+.include spice/modulator.spice
+.include spice/core.spice
+.include benches/macro.inc
+
+* INPUT
+vinput_p vin_p_src 0 sin({vdd - 1.0} {0.5 * full_scale * amplitude_fs} {tone_hz} 1n)
+vinput_n vin_n_src 0 sin({vdd - 1.0} {-0.5 * full_scale * amplitude_fs} {tone_hz} 1n)
+
+* CONTROLS
+vbias_en bias_en 0 {vddd}
+vcore_en core_en 0 {vddd}
+vreset int_reset 0 pwl(0 {vddd} 2n {vddd} 2.1n 0)
+
+.control
+tran 5p 546n 0 5p
+let clk = v(clk_p) - v(clk_n)
+let dout = v(dout_p) - v(dout_n)
+set wr_singlescale
+set wr_vecnames
+wrdata bits.txt clk dout
+rusage time
+.endc
+.end

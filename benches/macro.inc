@@ -1,0 +1,29 @@
+* Supplies, clock and loads around the DAHL macro, shared by the whole-loop testbenches.
+* Expects .param ripple, clock_stop and clock_start from the deck.
+
+* SUPPLIES
+vsupply vcc 0 sin({vdd} {ripple} 10meg)
+vlogic vddd 0 {vddd}
+
+* CLOCK
+* The gate holds both pins at their high and low levels while the clock is stopped. Its
+* edges fall in the middle of a high phase, so no clock edge is cut short.
+vclock clock_wave 0 pulse(-1 1 {clock_delay} 30p 30p 220p 500p)
+vgate clock_gate 0 pwl(0 1 {clock_stop} 1 {clock_stop + 30p} 0 {clock_start} 0 {clock_start + 30p} 1)
+bclock_p clock_p_src 0 v = {vdd - 0.5} + 0.25 * (v(clock_wave) * v(clock_gate) + 1 - v(clock_gate))
+bclock_n clock_n_src 0 v = {vdd - 0.5} - 0.25 * (v(clock_wave) * v(clock_gate) + 1 - v(clock_gate))
+rclock_p clock_p_src clk_p 50
+rclock_n clock_n_src clk_n 50
+
+* INPUT SOURCE IMPEDANCE
+rinput_p vin_p_src vin_p 50
+rinput_n vin_n_src vin_n 50
+
+* MACRO
+xdut vcc vddd 0 vin_p vin_n clk_p clk_n dout_p dout_n bias_en core_en int_reset dahl
+
+* OUTPUT LOAD
+cload_p dout_p 0 200f
+cload_n dout_n 0 200f
+
+.save v(clk_p) v(clk_n) v(dout_p) v(dout_n) v(vcc) v(vddd) i(vsupply) i(vlogic)

@@ -1,0 +1,28 @@
+* DAHL whole loop, 50 mV of 10 MHz ripple on VCC
+
+.param vddd=1.2
+.param ripple=0.05 clock_delay=1n clock_stop=1 clock_start=1
+.param full_scale=0.4
+.include spice/modulator.spice
+.include spice/core.spice
+.include benches/macro.inc
+
+* INPUT
+* Half of full scale from a quiet reference, so only the supply carries the tone.
+vinput_p vin_p_src 0 {vdd - 1.0 + 0.25 * full_scale}
+vinput_n vin_n_src 0 {vdd - 1.0 - 0.25 * full_scale}
+
+* CONTROLS
+vbias_en bias_en 0 {vddd}
+vcore_en core_en 0 {vddd}
+vreset int_reset 0 pwl(0 {vddd} 2n {vddd} 2.1n 0)
+
+.control
+tran 5p 235n 0 5p
+let clk = v(clk_p) - v(clk_n)
+let dout = v(dout_p) - v(dout_n)
+set wr_singlescale
+set wr_vecnames
+wrdata bits.txt clk dout
+.endc
+.end
