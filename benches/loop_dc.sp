@@ -2,6 +2,7 @@
 
 .param vin_fs=0.5
 .param vddd=1.2
+.param clock_duty=0.5
 .param ripple=0 clock_delay=1n clock_stop=1 clock_start=1
 .param full_scale=0.4
 .include spice/modulator.spice

@@ -1,6 +1,7 @@
 * DAHL whole loop, -6 dBFS sine
 
 .param vddd=1.2
+.param clock_duty=0.5
 .param ripple=0 clock_delay=1n clock_stop=1 clock_start=1
 .param full_scale=0.4
 .param amplitude_fs=0.5

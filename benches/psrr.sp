@@ -1,6 +1,7 @@
 * DAHL whole loop, 50 mV of 10 MHz ripple on VCC
 
 .param vddd=1.2
+.param clock_duty=0.5
 .param ripple=0.05 clock_delay=1n clock_stop=1 clock_start=1
 .param full_scale=0.4
 .include spice/modulator.spice

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second set of cases was worked through the plan
+and the specification later. Each finding below was folded into the design. The last column
+names the testbench, test or run in this project that covers it, or says why it is still open.
+Open items are also listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Gm1 taken per side, so full scale came out at 0.2 V and +FS/2 overloaded the loop
+     - blocks density, wake and SNDR rows
+     - Gm1 is differential, 2/(R_E + 2 re) = 1 mS, with R_E + 2 re near 2 kohm
+     - ``loop_dc`` rows density_half_fs and main_dc_negative; full-scale hand calculation in
+       ``doc/design_notes.rst``
+   * - 2
+     - A shared-emitter dump pair splits the DAC current by npn area mismatch (density sigma 0.035)
+     - blocks density_half_fs
+     - DAC built as two half cells, each a data pair and one dump device on its own tail
+     - ``loop_dc`` with 4 mismatch samples at every corner (density_half_fs)
+   * - 3
+     - Input pair and bias core offsets exceed the offset budget with one device a side
+     - blocks density_half_fs
+     - Four or more separate instances a side in the int1 pair and the bias core, degenerated
+       split tails
+     - ``loop_dc`` with mismatch samples (density_half_fs)
+   * - 4
+     - Self-heating of a single-instance pair caps the first integrator's DC gain near 23 to 39 dB
+     - blocks int1_dc_gain
+     - Pair current spread over several instances, DAC dump devices on their own tails
+     - ``int1_ac`` (int1_dc_gain) at every corner
+   * - 5
+     - Flip-flop clock pair saturates at 3.0 V, -40 C
+     - blocks core_delay
+     - ck_ff high near VCC - 1.15 V through an emitter follower
+     - ``core_delay`` at slow_cold; ``wake`` (npn_vce)
+   * - 6
+     - Delay budget left out the wait for ck_ff and counted from the wrong edge
+     - costs margin
+     - Delay counted from ck_cmp at the core's pins, ck_ff from a replica delay
+     - ``core_delay`` at every corner (extracted once the core is drawn)
+   * - 7
+     - Excess-loop-delay rule had the wrong sign, ideal SQNR near 55 dB rather than 60 dB
+     - costs margin on the stretch row
+     - Zero time constants sum to 1.5 Ts plus the excess delay
+     - pending: the loop model (model_sndr) is not built yet
+   * - 8
+     - RZ window width follows the clock edge rate when the dump swing is off-centre
+     - costs margin
+     - Dump levels centred on the data-high level through matched followers
+     - ``loop_dc`` at every corner
+   * - 9
+     - x1 leaves its band in power-down, wake, overload and with a stopped clock (Vce up to 2.2 V)
+     - blocks npn_vce
+     - Emitters held at their bases in power-down, reset to the CM references from bias_en on,
+       clamps on x1 and x2
+     - ``wake`` at 3.6 V at every corner (npn_vce)
+   * - 10
+     - A 64-clock density errs by up to 0.021 even in an ideal loop
+     - blocks wake_density
+     - Static density error held to 0.007 at every corner
+     - ``wake`` (wake_density); the model's window-phase sweep is pending with the model
+   * - 11
+     - Enable only sampled, so a stopped seq_clk leaves the macro on
+     - breaks the power-down limit
+     - Enable low clears the sequencer asynchronously, release is synchronous
+     - ``tests/test_sequencer.py`` (clock stopped one edge after enable falls); seq_tb is pending
+   * - 12
+     - Level shifters undefined while vddd is missing
+     - breaks the power-down limit
+     - Each shifter holds power-down without vddd
+     - ``pd`` with vddd absent and then present
+   * - 13
+     - A plain 800-clock DFT cannot resolve 40 dB of supply rejection
+     - blocks int1_psrr
+     - Hann window over 64 + 400 clocks
+     - ``psrr``; ``tests/test_measure.py`` (0.5 mV tone within 20%, floor under 0.15 mV)
+   * - 14
+     - CI time does not close at a realistic simulation speed
+     - risks a time-out
+     - loop_sine 1024 clocks, psrr 464, wake about 630; 4 mismatch samples a corner
+     - CI time and seconds per clock recorded in the README from each full run
+   * - 15
+     - The density row with samples ran at typ only
+     - blocks the specification's every-corner rule
+     - density_half_fs lists all three corners
+     - ``loop_dc`` (density_half_fs)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - core_delay held the RZ window open, so it missed the wait for ck_rz (about 140 ps at typ
+       in the operating loop)
+     - blocks core_delay
+     - The bench runs with the window; ck_rz is made from a replica of the core's delay path
+     - ``core_delay`` (schematic until the core is drawn)
+   * - 2
+     - seq_clk keeps running in power-down, and 30 fF switched at 125 MHz and 1.32 V already
+       draws 5 uA
+     - breaks the power-down limit
+     - seq_clk is gated with enable ahead of the sequencer's registers
+     - pending: the routed sequencer's vddd current needs the flow, which is not built yet
+   * - 3
+     - Input-pair headroom used half the real input swing, so 1.5 FS overload passed 1.5 V
+     - blocks npn_vce
+     - Input CM moved to VCC - 1.0 V, x1 clamped at or below VCC - 0.75 V
+     - ``wake`` at 3.6 V with 50 clocks of 1.5 FS (npn_vce)
+   * - 4
+     - Full scale follows the clock's duty cycle, which the pins left open (45% duty moves
+       density to 0.778)
+     - blocks density rows for some users
+     - The clock port is specified at 50 +- 0.5% duty at the differential crossing
+     - ``loop_dc`` at 49.5% duty (project row density_duty_limit)
