@@ -3,15 +3,16 @@
 .param vin_fs=0.5
 .param vddd=1.2
 .param clock_duty=0.5
-.param ripple=0 clock_delay=1n clock_stop=1 clock_start=1
+.param ripple=0 clock_stop=1 clock_start=2
 .param full_scale=0.4
 .include spice/modulator.spice
 .include spice/core.spice
 .include benches/macro.inc
 
 * INPUT
-vinput_p vin_p_src 0 {vdd - 1.0 + 0.5 * full_scale * vin_fs}
-vinput_n vin_n_src 0 {vdd - 1.0 - 0.5 * full_scale * vin_fs}
+* The input steps from its CM level during reset, so every run starts from one operating point.
+vinput_p vin_p_src 0 pwl(0 {vdd - 1.0} 0.5n {vdd - 1.0} 1.5n {vdd - 1.0 + 0.5 * full_scale * vin_fs})
+vinput_n vin_n_src 0 pwl(0 {vdd - 1.0} 0.5n {vdd - 1.0} 1.5n {vdd - 1.0 - 0.5 * full_scale * vin_fs})
 
 * CONTROLS
 * The integrators are held in reset for the first 2 ns, so the loop starts from its CM levels.

@@ -2,7 +2,7 @@
 
 .param vddd=1.2
 .param clock_duty=0.5
-.param ripple=0 clock_delay=1n clock_stop=1 clock_start=1
+.param ripple=0 clock_stop=1 clock_start=2
 .param full_scale=0.4
 .param amplitude_fs=0.5
 * Bin 5 of a 1024-clock record, so the tone is coherent with the window

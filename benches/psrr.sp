@@ -2,16 +2,17 @@
 
 .param vddd=1.2
 .param clock_duty=0.5
-.param ripple=0.05 clock_delay=1n clock_stop=1 clock_start=1
+.param ripple=0.05 clock_stop=1 clock_start=2
 .param full_scale=0.4
 .include spice/modulator.spice
 .include spice/core.spice
 .include benches/macro.inc
 
 * INPUT
-* Half of full scale from a quiet reference, so only the supply carries the tone.
-vinput_p vin_p_src 0 {vdd - 1.0 + 0.25 * full_scale}
-vinput_n vin_n_src 0 {vdd - 1.0 - 0.25 * full_scale}
+* Half of full scale from a quiet reference, so only the supply carries the tone. The input steps
+* from its CM level during reset, as in loop_dc.
+vinput_p vin_p_src 0 pwl(0 {vdd - 1.0} 0.5n {vdd - 1.0} 1.5n {vdd - 1.0 + 0.25 * full_scale})
+vinput_n vin_n_src 0 pwl(0 {vdd - 1.0} 0.5n {vdd - 1.0} 1.5n {vdd - 1.0 - 0.25 * full_scale})
 
 * CONTROLS
 vbias_en bias_en 0 {vddd}

@@ -5,7 +5,7 @@
 * Enable rises 0.5 ns after a seq_clk edge, as from a baseband register
 .param wake=20.5n
 .param clock_duty=0.5
-.param ripple=0 clock_delay=1n clock_stop=285.25n clock_start=305.25n
+.param ripple=0 clock_stop=285.25n clock_start=305.25n
 .include spice/modulator.spice
 .include spice/core.spice
 .include benches/macro.inc

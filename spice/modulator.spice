@@ -17,7 +17,9 @@ xint2 vcc gnd x1_p x1_n x2_p x2_n vcm2 ib_int2 rst rst_b integrator2
 
 * CLOCKS AND CORE
 xclock vcc gnd clk_p clk_n ck_cmp_p ck_cmp_n ck_rz_p ck_rz_n ib_clk clock_generator
-xcore vcc gnd x2_p x2_n ck_cmp_p ck_cmp_n ck_rz_p ck_rz_n x1_p x1_n q_p q_n ib_cmp ib_ff
+* The DAC's outputs cross over to x1, because a high q_p pulls from the core's x1_n pin and the
+* loop needs that current taken from x1_p.
+xcore vcc gnd x2_p x2_n ck_cmp_p ck_cmp_n ck_rz_p ck_rz_n x1_n x1_p q_p q_n ib_cmp ib_ff
 + iz_dac core
 xbuffer vcc gnd q_p q_n dout_p dout_n ib_buf output_buffer
 

@@ -1,0 +1,147 @@
+bias cell start-up and loop stability
+.param vddd=1.2
+
+* LINE LOAD
+* Replica of the consumer's reference: degenerated hv-nmos diode to gnd.
+.subckt line_load in gnd
+xm1 in in source gnd sg13_hv_nmos w=10u l=1u ng=1 m=1
+xr1 source gnd gnd rppd w=1e-6 l=7.4e-6 m=1 b=0
+.ends
+
+* SUPPLIES
+* The run starts powered and enabled, powers down at 100 ns, is enabled again at 300 ns, loses VCC
+* at 500 ns and ramps it up again from 600 ns to 620 ns with the enables held high.
+vcc vcc 0 dc {vdd} pwl(0 {vdd} 500n {vdd} 520n 0 600n 0 620n {vdd})
+vdd vddd 0 {vddd}
+
+* ENABLES
+vbias_en bias_src 0 dc {vddd} pwl(0 {vddd} 100n {vddd} 100.1n 0 300n 0 300.1n {vddd})
+vcore_en core_src 0 dc {vddd} pwl(0 {vddd} 100n {vddd} 100.1n 0 300n 0 300.1n {vddd})
+rbias_en bias_src bias_in 50
+rcore_en core_src core_in 50
+xshift_bias vcc vddd 0 bias_in en_bias en_bias_b level_shifter
+xshift_core vcc vddd 0 core_in en_core en_core_b level_shifter
+
+* BIAS CELL
+xbias vcc 0 en_bias en_bias_b en_core en_core_b vcm1 vcm2 ib_int1 ib_int2 ib_cmp ib_ff ib_clk ib_buf iz_dac bias
+
+* CM REFERENCE LOADS
+* Reset switch and CMFB gate of each integrator, with the few pF of its x nodes.
+cvcm1 vcm1 0 3p
+cvcm2 vcm2 0 2p
+xreset1 vcm1 en_bias x1 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xreset2 vcm2 en_bias x2 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+cx1 x1 0 1p
+cx2 x2 0 0.5p
+
+* LINE LOADS
+* Zero-volt sources read the line currents.
+vsense1 ib_int1 load1 0
+vsense2 ib_int2 load2 0
+vsense3 ib_cmp load3 0
+vsense4 ib_ff load4 0
+vsense5 ib_clk load5 0
+vsense6 ib_buf load6 0
+vsense7 iz_dac load7 0
+xload1 load1 0 line_load
+xload2 load2 0 line_load
+xload3 load3 0 line_load
+xload4 load4 0 line_load
+xload5 load5 0 line_load
+xload6 load6 0 line_load
+xload7 load7 0 line_load
+
+* LOOP PROBE
+* The bias loop is opened in ac by forcing its dominant node x through 1 F. The loop gain is the
+* ratio of the forcing currents with the feedback node vb live and with vb held at ac ground, less one.
+* Both capacitors are set to 1 aF for the transient so that they do not hold the nodes.
+vforce force 0 dc 0 ac 1
+cforce force xbias.x 1
+chold xbias.vb hold 1
+vhold hold 0 0
+
+.nodeset v(xbias.vb)=1.31 v(xbias.emitter)=0.6 v(xbias.vgp)={vdd-1.0} v(xbias.x)={vdd-1.75}
++ v(xbias.vcb)=2.02 v(xbias.vgl)={vdd-1.0} v(xbias.reference)=1.4 v(xbias.dead)=0.02
++ v(xbias.collector)=1.3 v(xbias.collector_8)=1.3 v(xbias.emitter_8)=0.65 v(xbias.tap_950)=0.95
++ v(vcm1)={vdd-0.95} v(vcm2)={vdd-0.9} v(x1)={vdd-0.95} v(x2)={vdd-0.9}
++ v(en_bias)={vdd} v(en_core)={vdd} v(en_bias_b)=0 v(en_core_b)=0
++ v(xshift_bias.set)={vdd} v(xshift_core.set)={vdd} v(xshift_bias.set_b)=0 v(xshift_core.set_b)=0
+
+.options method=gear reltol=1e-4
+.control
+* LOOP GAIN
+alter chold capacitance = 1e-18
+ac dec 20 1k 1g
+let drive_live = i(vforce)
+alter chold capacitance = 1
+ac dec 20 1k 1g
+let drive_held = i(vforce)
+let loop_gain = ac1.drive_live/drive_held - 1
+let loop_db = db(loop_gain)
+let loop_phase = 180/pi*cph(loop_gain)
+meas ac unity_hz when loop_db=0 fall=1
+meas ac phase_unity find loop_phase at=unity_hz
+meas ac dc_gain_db find loop_db at=1k
+let margin = 180 + phase_unity
+let unity_mhz = unity_hz*1e-6
+echo "unity_mhz = $&unity_mhz"
+echo "pm_deg = $&margin"
+alter cforce capacitance = 1e-18
+alter chold capacitance = 1e-18
+
+* START-UP
+save i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7) i(vcc) v(vcm1) v(vcm2) v(vcc)
+tran 0.1n 900n
+
+* SETTLING
+let ramp_worst = 0
+let enable_worst = 0
+foreach line vsense1 vsense2 vsense3 vsense4 vsense5 vsense6 vsense7
+  let current = i($line)
+  meas tran final_enable avg current from=460n to=500n
+  meas tran final_ramp avg current from=860n to=900n
+  let error_ramp = abs(current/final_ramp - 1)
+  let error_enable = abs(current/final_enable - 1)
+  meas tran last_enable when error_enable=0.02 cross=last from=300n to=500n
+  meas tran last_ramp when error_ramp=0.02 cross=last from=620n to=900n
+  if last_ramp - 620n > ramp_worst
+    let ramp_worst = last_ramp - 620n
+  end
+  if last_enable - 300n > enable_worst
+    let enable_worst = last_enable - 300n
+  end
+end
+let settle = ramp_worst
+if enable_worst > settle
+  let settle = enable_worst
+end
+let settle_ns_value = settle*1e9
+let ramp_ns = ramp_worst*1e9
+let enable_ns = enable_worst*1e9
+echo "settle_ramp_ns = $&ramp_ns"
+echo "settle_enable_ns = $&enable_ns"
+
+* LEVELS
+meas tran ib_line avg i(vsense1) from=860n to=900n
+meas tran iz_line avg i(vsense7) from=860n to=900n
+meas tran vcc_level avg v(vcc) from=860n to=900n
+meas tran vcm1_level avg v(vcm1) from=860n to=900n
+meas tran vcm2_level avg v(vcm2) from=860n to=900n
+meas tran icc avg i(vcc) from=860n to=900n
+meas tran icc_off avg i(vcc) from=250n to=295n
+let ib_ua = ib_line*1e6
+let iz_ua = iz_line*1e6
+let vcm1_drop = vcc_level - vcm1_level
+let vcm2_drop = vcc_level - vcm2_level
+let icc_ma = -icc*1e3
+let ipd_na = -icc_off*1e9
+echo "ib_ua = $&ib_ua"
+echo "iz_ua = $&iz_ua"
+echo "vcm1_drop_v = $&vcm1_drop"
+echo "vcm2_drop_v = $&vcm2_drop"
+echo "icc_ma = $&icc_ma"
+echo "ipd_na = $&ipd_na"
+
+echo "settle_ns = $&settle_ns_value"
+.endc
+.end

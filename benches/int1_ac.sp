@@ -1,0 +1,158 @@
+int1_ac: first integrator gain, CMFB loop and supply rejection
+.param vddd=1.2
+.options method=gear reltol=1e-4
+
+* SUPPLY AND REFERENCES
+Vsupply vcc 0 DC {vdd} AC 0
+Vsense1 vcc vcc_int1 0
+Vsense2 vcc vcc_int2 0
+Vcm1 vcc vcm1 DC 0.95
+Vcm2 vcc vcm2 DC 0.9
+* Bench current sources stand in for the bias cell lines until it is placed.
+Iib1 vcc ib1 DC 100u
+Iib2 vcc ib2 DC 100u
+
+* INPUTS
+Vin_p in_p_source 0 DC {vdd-1.0} AC 0.5
+Vin_n in_n_source 0 DC {vdd-1.0} AC 0.5 180
+Rin_p in_p_source vin_p 50
+Rin_n in_n_source vin_n 50
+
+* FIRST AND SECOND INTEGRATORS
+Xint1 vcc_int1 0 vin_p vin_n x1_p x1_n vcm1 ib1 0 vcc vcc 0 integrator1
+Xint2 vcc_int2 0 x1_p x1_n x2_p x2_n vcm2 ib2 0 vcc integrator2
+Cpreamp_p x2_p 0 10f
+Cpreamp_n x2_n 0 10f
+
+* DAC OUTPUT REPLICA
+XRdac_base vcc dac_base 0 rppd w=1u l=41.7u m=1 b=0
+Idac_base dac_base 0 DC 100u
+Idac_ref vcc dac_ref DC 80u
+XMdac_ref dac_ref dac_ref dac_ref_source 0 sg13_hv_nmos w=12u l=1.5u ng=1 m=1
+XRdac_ref dac_ref_source 0 0 rppd w=1u l=18.9u m=1 b=0
+XQdac_p x1_p dac_base dac_emitter_p 0 npn13G2 Nx=1
+XQdac_n x1_n dac_base dac_emitter_n 0 npn13G2 Nx=1
+XMdac_p dac_emitter_p dac_ref dac_source_p 0 sg13_hv_nmos w=60u l=1.5u ng=4 m=1
+XMdac_n dac_emitter_n dac_ref dac_source_n 0 sg13_hv_nmos w=60u l=1.5u ng=4 m=1
+XRdac_p dac_source_p 0 0 rppd w=2u l=7.58u m=1 b=0
+XRdac_n dac_source_n 0 0 rppd w=2u l=7.58u m=1 b=0
+
+* TEST CURRENTS AND LOOP BREAK
+* Cbreak is raised to 1 F to hold the CMFB output at its operating level, so the CM loop gain
+* follows from the CM impedance at x1 with the loop open and closed. Vbreak carries that level
+* because the operating point falls back to a transient one at slow_cold.
+Itest_p 0 x1_p DC 0 AC 0
+Itest_n 0 x1_n DC 0 AC 0
+Vbreak break_level 0 DC 0
+Cbreak xint1.cmfb_out break_level 1e-18
+
+.control
+set noaskquit
+
+* OPERATING POINT
+op
+let break_level = v(xint1.cmfb_out)
+set break_level = $&break_level
+let x1_cm_from_vcc_v = v(vcc) - (v(x1_p) + v(x1_n))/2
+let x2_cm_from_vcc_v = v(vcc) - (v(x2_p) + v(x2_n))/2
+let int1_supply_ma = 1000*i(vsense1)
+let int2_supply_ma = 1000*i(vsense2)
+let vce_p = v(x1_n) - v(xint1.emitter_p)
+let vce_n = v(x1_p) - v(xint1.emitter_n)
+let vce_pair_v = (vce_p + vce_n + abs(vce_p - vce_n))/2
+echo "x1_cm_from_vcc_v = $&x1_cm_from_vcc_v"
+echo "x2_cm_from_vcc_v = $&x2_cm_from_vcc_v"
+echo "int1_supply_ma = $&int1_supply_ma"
+echo "int2_supply_ma = $&int2_supply_ma"
+echo "vce_pair_v = $&vce_pair_v"
+
+* SIGNAL GAIN
+ac dec 10 0.1 1G
+let gain = mag((v(x1_p) - v(x1_n))/(v(vin_p) - v(vin_n)))
+meas ac gain_dc find gain at=1
+meas ac gain_10meg find gain at=10e6
+set gain_dc = $&gain_dc
+set gain_10meg = $&gain_10meg
+let dc_gain_db = 20*log10(gain_dc)
+echo "dc_gain_db = $&dc_gain_db"
+
+* OUTPUT RESISTANCE AND GM1
+alter @vin_p[acmag] = 0
+alter @vin_n[acmag] = 0
+alter @itest_p[acmag] = 1
+alter @itest_n[acmag] = 1
+alter @itest_n[acphase] = 180
+ac lin 1 1 1
+let r_side = mag(v(x1_p) - v(x1_n))/2
+let r_side_kohm = r_side/1000
+let gm1_ms = 1000*$gain_dc/r_side
+echo "r_side_kohm = $&r_side_kohm"
+echo "gm1_ms = $&gm1_ms"
+
+* CMFB LOOP
+alter @itest_n[acphase] = 0
+ac dec 10 10k 3G
+alter @vbreak[dc] = $break_level
+alter cbreak 1
+ac dec 10 10k 3G
+let loop = ac4.v(x1_p)/ac3.v(x1_p) - 1
+let loop_mag = mag(loop)
+let loop_phase = 180*cph(loop)/pi
+meas ac cmfb_dc find loop_mag at=10e3
+meas ac cmfb_unity when loop_mag=1 fall=1
+meas ac cmfb_phase find loop_phase when loop_mag=1 fall=1
+let cmfb_gain_db = 20*log10(cmfb_dc)
+let cmfb_unity_mhz = cmfb_unity/1e6
+let cmfb_pm_deg = 180 + cmfb_phase
+echo "cmfb_gain_db = $&cmfb_gain_db"
+echo "cmfb_unity_mhz = $&cmfb_unity_mhz"
+echo "cmfb_pm_deg = $&cmfb_pm_deg"
+
+* SUPPLY RIPPLE AT 10 MHZ
+alter cbreak 1e-18
+alter @itest_p[acmag] = 0
+alter @itest_n[acmag] = 0
+alter @vsupply[acmag] = 1
+ac lin 1 10e6 10e6
+let ripple = mag(v(x1_p) - v(x1_n))
+let supply_rejection_db = 20*log10($gain_10meg/(ripple + 1e-15))
+echo "supply_rejection_db = $&supply_rejection_db"
+
+* OVERLOAD AT 1.5 FS, BOTH SIGNS
+alter @vsupply[acmag] = 0
+setplot op1
+let vin_high = v(vcc) - 0.7
+let vin_low = v(vcc) - 1.3
+set vin_high = $&vin_high
+set vin_low = $&vin_low
+alter @vin_p[dc] = $vin_high
+alter @vin_n[dc] = $vin_low
+op
+let vce_1 = v(x1_n) - v(xint1.emitter_p)
+let vce_2 = v(x1_p) - v(xint1.emitter_n)
+let vce_3 = v(x2_n) - v(xint2.emitter_p)
+let vce_4 = v(x2_p) - v(xint2.emitter_n)
+set vce_1 = $&vce_1
+set vce_2 = $&vce_2
+set vce_3 = $&vce_3
+set vce_4 = $&vce_4
+alter @vin_p[dc] = $vin_low
+alter @vin_n[dc] = $vin_high
+op
+let vce_5 = v(x1_n) - v(xint1.emitter_p)
+let vce_6 = v(x1_p) - v(xint1.emitter_n)
+let vce_7 = v(x2_n) - v(xint2.emitter_p)
+let vce_8 = v(x2_p) - v(xint2.emitter_n)
+let vce_list = vector(8)
+let vce_list[0] = $vce_1
+let vce_list[1] = $vce_2
+let vce_list[2] = $vce_3
+let vce_list[3] = $vce_4
+let vce_list[4] = vce_5
+let vce_list[5] = vce_6
+let vce_list[6] = vce_7
+let vce_list[7] = vce_8
+let vce_overload_v = vecmax(vce_list)
+echo "vce_overload_v = $&vce_overload_v"
+.endc
+.end
