@@ -14,15 +14,20 @@ def density(bits):
     return float(np.mean(bits))
 
 
-def parse(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
+def add_bit_arguments(parser, skip=0, count=None):
+    """Options that say where the bitstream is and which clocks are read."""
     parser.add_argument("table", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/bits.txt)")
     parser.add_argument("--clock", default="clk", help="differential clock column")
     parser.add_argument("--data", default="dout", help="differential output column")
     parser.add_argument("--offset", type=float, default=250e-12, help="read time after each rising clock edge")
-    parser.add_argument("--skip", type=int, default=0, help="clocks left out at the start")
+    parser.add_argument("--skip", type=int, default=skip, help="clocks left out at the start")
     parser.add_argument("--start", type=float, default=0.0, help="first clock edge counted, in s")
-    parser.add_argument("--count", type=int, required=True, help="clocks counted")
+    parser.add_argument("--count", type=int, default=count, required=count is None, help="clocks counted")
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    add_bit_arguments(parser)
     parser.add_argument("--name", default="density")
     return parser.parse_args(argv)
 

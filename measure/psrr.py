@@ -34,13 +34,7 @@ def psrr_db(ripple, tone):
 
 def run(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", nargs="?")
-    parser.add_argument("--clock", default="clk")
-    parser.add_argument("--data", default="dout")
-    parser.add_argument("--offset", type=float, default=250e-12)
-    parser.add_argument("--skip", type=int, default=64)
-    parser.add_argument("--start", type=float, default=0.0)
-    parser.add_argument("--count", type=int, default=400)
+    density_tool.add_bit_arguments(parser, skip=64, count=400)
     parser.add_argument("--frequency", type=float, default=10e6)
     parser.add_argument("--period", type=float, default=500e-12)
     parser.add_argument("--full-scale", type=float, default=0.4)

@@ -32,13 +32,7 @@ def sndr_db(bits, signal_bin, band_bins):
 
 def run(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", nargs="?")
-    parser.add_argument("--clock", default="clk")
-    parser.add_argument("--data", default="dout")
-    parser.add_argument("--offset", type=float, default=250e-12)
-    parser.add_argument("--skip", type=int, default=0)
-    parser.add_argument("--start", type=float, default=0.0)
-    parser.add_argument("--count", type=int, default=1024)
+    density_tool.add_bit_arguments(parser, count=1024)
     parser.add_argument("--signal-bin", type=int, required=True)
     parser.add_argument("--osr", type=int, default=32)
     parser.add_argument("--name", default="sndr_db")

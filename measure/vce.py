@@ -1,7 +1,7 @@
 """Largest npn collector-emitter voltage of a run.
 
-The probe step walks the SPICE hierarchy below one instance and writes a .meas card for each
-npn13G2 it finds. The worst step reads those measures back from the run's log and names the
+The probe step walks the SPICE hierarchy below one instance and writes, for each npn13G2 it
+finds, a behavioural source that follows its Vce and a .meas card on it. The worst step reads those measures back from the run's log and names the
 device with the largest Vce.
 """
 
@@ -94,10 +94,12 @@ def probe(netlists, master, instance, nets):
     lines = [f"* Written by measure/vce.py probe from the netlists of {master}; rebuilt by make."]
     for index, (device, collector, emitter) in enumerate(devices, start=1):
         lines.append(f"* vce_q{index:03d} {device}")
-    nodes = sorted({node for _, collector, emitter in devices for node in (collector, emitter)} - {"0"})
-    lines.append(".save " + " ".join(f"v({node})" for node in nodes))
+    # Each Vce is its own node, because .meas takes at most 99 par() expressions.
     for index, (device, collector, emitter) in enumerate(devices, start=1):
-        lines.append(f".meas tran vce_q{index:03d} max par('v({collector})-v({emitter})')")
+        lines.append(f"bvce_q{index:03d} vce_q{index:03d} 0 v=v({collector})-v({emitter})")
+    lines.append(".save " + " ".join(f"v(vce_q{index:03d})" for index in range(1, len(devices) + 1)))
+    for index in range(1, len(devices) + 1):
+        lines.append(f".meas tran vce_q{index:03d} max v(vce_q{index:03d})")
     return "\n".join(lines) + "\n"
 
 

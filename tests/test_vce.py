@@ -13,11 +13,12 @@ CASE = os.path.join(ROOT, "tests", "cases", "vce_hierarchy.spice")
 def test_probe_resolves_ports_and_inner_nets():
     text = vce.probe([CASE], "top", "xdut", ["vdd", "0", "inp", "inn", "op", "on"])
     assert "* vce_q001 xdut.x1.xq1" in text
-    assert ".meas tran vce_q001 max par('v(on)-v(xdut.mid)')" in text
-    assert ".meas tran vce_q002 max par('v(op)-v(xdut.mid)')" in text
-    assert ".meas tran vce_q003 max par('v(xdut.mid)-v(0)')" in text
+    assert "bvce_q001 vce_q001 0 v=v(on)-v(xdut.mid)" in text
+    assert "bvce_q002 vce_q002 0 v=v(op)-v(xdut.mid)" in text
+    assert "bvce_q003 vce_q003 0 v=v(xdut.mid)-v(0)" in text
+    assert ".meas tran vce_q003 max v(vce_q003)" in text
     assert "vce_q004" not in text
-    assert ".save v(on) v(op) v(xdut.mid)" in text
+    assert ".save v(vce_q001) v(vce_q002) v(vce_q003)" in text
 
 
 def legend():
