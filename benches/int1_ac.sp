@@ -8,9 +8,9 @@ Vsense1 vcc vcc_int1 0
 Vsense2 vcc vcc_int2 0
 Vcm1 vcc vcm1 DC 0.95
 Vcm2 vcc vcm2 DC 0.9
-* Bench current sources stand in for the bias cell lines until it is placed.
-Iib1 vcc ib1 DC 100u
-Iib2 vcc ib2 DC 100u
+* The bias lines are PTAT like the bias cell's (80, 103 and 123 uA at -40, 27 and 85 C).
+Bib1 vcc ib1 I=103u*(temper+273.15)/300.15
+Bib2 vcc ib2 I=103u*(temper+273.15)/300.15
 
 * INPUTS
 Vin_p in_p_source 0 DC {vdd-1.0} AC 0.5
@@ -39,8 +39,7 @@ XRdac_n dac_source_n 0 0 rppd w=2u l=7.58u m=1 b=0
 
 * TEST CURRENTS AND LOOP BREAK
 * Cbreak is raised to 1 F to hold the CMFB output at its operating level, so the CM loop gain
-* follows from the CM impedance at x1 with the loop open and closed. Vbreak carries that level
-* because the operating point falls back to a transient one at slow_cold.
+* follows from the CM impedance at x1 with the loop open and closed. Vbreak carries that level.
 Itest_p 0 x1_p DC 0 AC 0
 Itest_n 0 x1_n DC 0 AC 0
 Vbreak break_level 0 DC 0

@@ -4,21 +4,22 @@
 .param full_scale=0.4
 
 * SUPPLIES
-vsupply vcc 0 {vdd}
+* VCC ramps up from zero into power-down, because an operating point with every tail off does
+* not converge with npn13G2 self-heating on. vddd follows at 100 ns.
+vsupply vcc 0 pwl(0 0 1n 0 11n {vdd})
 vlogic vddd 0 pwl(0 0 100n 0 101n {vddd})
 
-* CLOCK
-* The bench clock keeps running in power-down, as it may in the receiver.
-vclock_p clock_p_src 0 pulse({vdd - 0.75} {vdd - 0.25} 1n 30p 30p 220p 500p)
-vclock_n clock_n_src 0 pulse({vdd - 0.25} {vdd - 0.75} 1n 30p 30p 220p 500p)
+* CLOCK AND INPUT
+* Both follow VCC up, as the receiver's own supply would bring them, and the clock keeps running
+* in power-down, as it may in the receiver.
+vclock clock_wave 0 pulse(-1 1 1n 30p 30p 220p 500p)
+bclock_p clock_p_src 0 v = (v(vcc) - 0.5 + 0.25 * v(clock_wave)) * v(vcc) / {vdd}
+bclock_n clock_n_src 0 v = (v(vcc) - 0.5 - 0.25 * v(clock_wave)) * v(vcc) / {vdd}
 rclock_p clock_p_src clk_p 50
 rclock_n clock_n_src clk_n 50
-
-* INPUT
-vinput_p vin_p_src 0 {vdd - 1.0}
-vinput_n vin_n_src 0 {vdd - 1.0}
-rinput_p vin_p_src vin_p 50
-rinput_n vin_n_src vin_n 50
+binput vin_src 0 v = (v(vcc) - 1.0) * v(vcc) / {vdd}
+rinput_p vin_src vin_p 50
+rinput_n vin_src vin_n 50
 
 * CONTROLS
 * The sequencer holds power-down: int_reset follows vddd, the enables stay low.
