@@ -49,11 +49,11 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=ck_cmp_n}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 lab=et}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 lab=gnd}
 T {track side, ck low} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 w=1e-06 l=6.965e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 w=2e-06 l=1.659e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l25 lab=ccm}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l26 lab=c_n}
 T {0.3 V swing at 1.2 mA} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 260 0 0 {name=R2 w=1e-06 l=6.965e-07 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 260 0 0 {name=R2 w=2e-06 l=1.659e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 230 0 1 {name=l27 lab=ccm}
 C {devices/lab_pin.sym} 300 290 0 1 {name=l28 lab=c_p}
 T {0.3 V swing at 1.2 mA} 340 300 0 0 0.2 0.2 {}
@@ -71,21 +71,25 @@ C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=Rref w=1e-06 l=5.533e-06 model=rppd bo
 C {devices/lab_pin.sym} 1200 230 0 1 {name=l35 lab=sref}
 C {devices/lab_pin.sym} 1200 290 0 1 {name=l36 lab=gnd}
 T {0.15 V degeneration} 1240 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 260 0 0 {name=Mt l=1u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 230 0 1 {name=l37 lab=et}
-C {devices/lab_pin.sym} 1480 260 0 0 {name=l38 lab=ib}
-C {devices/lab_pin.sym} 1520 290 0 1 {name=l39 lab=st}
-C {devices/lab_pin.sym} 1520 260 0 1 {name=l40 lab=gnd}
-T {1.2 mA tail, 0.15 V degen} 1540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Rt w=1.2e-05 l=5.503e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 490 0 1 {name=l41 lab=st}
-C {devices/lab_pin.sym} 0 550 0 1 {name=l42 lab=gnd}
-T {degeneration, ratio of Rref} 40 560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 520 0 0 {name=C1 m=1 value=4f}
-C {devices/lab_pin.sym} 300 490 0 1 {name=l43 lab=c_p}
+C {sg13g2_pr/cap_cmim.sym} 1500 260 0 0 {name=Cref model=cap_cmim w=1.83e-05 l=1.83e-05 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 230 0 1 {name=l37 lab=ib}
+C {devices/lab_pin.sym} 1500 290 0 1 {name=l38 lab=gnd}
+T {holds tail gates at edges} 1540 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=Mt l=1u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l39 lab=et}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l40 lab=ib}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l41 lab=st}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l42 lab=gnd}
+T {1.2 mA tail, 0.15 V degen} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 520 0 0 {name=Rt w=1.2e-05 l=5.503e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 490 0 1 {name=l43 lab=st}
 C {devices/lab_pin.sym} 300 550 0 1 {name=l44 lab=gnd}
-T {wire load est.} 340 560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 520 0 0 {name=C2 m=1 value=4f}
-C {devices/lab_pin.sym} 600 490 0 1 {name=l45 lab=c_n}
+T {degeneration, ratio of Rref} 340 560 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 520 0 0 {name=C1 m=1 value=4f}
+C {devices/lab_pin.sym} 600 490 0 1 {name=l45 lab=c_p}
 C {devices/lab_pin.sym} 600 550 0 1 {name=l46 lab=gnd}
 T {wire load est.} 640 560 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 520 0 0 {name=C2 m=1 value=4f}
+C {devices/lab_pin.sym} 900 490 0 1 {name=l47 lab=c_n}
+C {devices/lab_pin.sym} 900 550 0 1 {name=l48 lab=gnd}
+T {wire load est.} 940 560 0 0 0.2 0.2 {}

@@ -19,17 +19,17 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ck_rz_n}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=dump}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
 T {matches data followers} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=1e-06 l=3.598e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R1 w=1e-06 l=1.277e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l5 lab=vcc}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l6 lab=zc}
 T {0.2 V drop, follower Vce} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M1 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M1 l=2u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l7 lab=dump}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l8 lab=nx}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l9 lab=s1}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l10 lab=gnd}
-T {0.2 mA follower} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=2e-06 l=9.374e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.5 mA, as data followers} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R2 w=5e-06 l=9.357e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l11 lab=s1}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l12 lab=gnd}
 T {degeneration, ratio of R3} 940 40 0 0 0.2 0.2 {}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l22 lab=dump}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l23 lab=ea}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l24 lab=gnd}
 T {dump to x1_p} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 260 0 0 {name=M2 l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 260 0 0 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l25 lab=ea}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l26 lab=iz}
 C {devices/lab_pin.sym} 320 290 0 1 {name=l27 lab=ta}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l44 lab=dump}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l45 lab=eb}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l46 lab=gnd}
 T {dump to x1_n} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 520 0 0 {name=M4 l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 520 0 0 {name=M4 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 1 {name=l47 lab=eb}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l48 lab=iz}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l49 lab=tb}
@@ -104,24 +104,38 @@ T {0.25 V degeneration} 940 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=R6 w=1e-06 l=1.134e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 490 0 1 {name=l57 lab=iz}
 C {devices/lab_pin.sym} 1200 550 0 1 {name=l58 lab=nx}
-T {0.3 V, tail Vds} 1240 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 520 0 0 {name=M6 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 490 0 1 {name=l59 lab=nx}
-C {devices/lab_pin.sym} 1480 520 0 0 {name=l60 lab=iz}
-C {devices/lab_pin.sym} 1520 550 0 1 {name=l61 lab=ny}
+T {0.3 V, sets tail Vds} 1240 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 520 0 0 {name=M6 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 490 0 1 {name=l59 lab=nw}
+C {devices/lab_pin.sym} 1480 520 0 0 {name=l60 lab=nx}
+C {devices/lab_pin.sym} 1520 550 0 1 {name=l61 lab=sr}
 C {devices/lab_pin.sym} 1520 520 0 1 {name=l62 lab=gnd}
-T {cascode replica} 1540 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=M7 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l63 lab=ny}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l64 lab=nx}
-C {devices/lab_pin.sym} 20 810 0 1 {name=l65 lab=sr}
-C {devices/lab_pin.sym} 20 780 0 1 {name=l66 lab=gnd}
-T {100 uA reference} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 780 0 0 {name=R3 w=1e-06 l=9.402e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 300 750 0 1 {name=l67 lab=sr}
-C {devices/lab_pin.sym} 300 810 0 1 {name=l68 lab=gnd}
-T {0.25 V degeneration} 340 820 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 780 0 0 {name=C1 m=1 value=5f}
-C {devices/lab_pin.sym} 600 750 0 1 {name=l69 lab=dump}
-C {devices/lab_pin.sym} 600 810 0 1 {name=l70 lab=gnd}
-T {wire load est.} 640 820 0 0 0.2 0.2 {}
+T {100 uA reference} 1540 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R3 w=1e-06 l=9.402e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 750 0 1 {name=l63 lab=sr}
+C {devices/lab_pin.sym} 0 810 0 1 {name=l64 lab=gnd}
+T {0.25 V degeneration} 40 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 780 0 0 {name=C2 model=cap_cmim w=1.83e-05 l=1.83e-05 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 750 0 1 {name=l65 lab=nx}
+C {devices/lab_pin.sym} 300 810 0 1 {name=l66 lab=gnd}
+T {holds tail gates at edges} 340 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 780 0 0 {name=C3 model=cap_cmim w=1.83e-05 l=1.83e-05 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 750 0 1 {name=l67 lab=iz}
+C {devices/lab_pin.sym} 600 810 0 1 {name=l68 lab=gnd}
+T {holds cascode gates} 640 820 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 780 0 0 {name=C1 m=1 value=5f}
+C {devices/lab_pin.sym} 900 750 0 1 {name=l69 lab=dump}
+C {devices/lab_pin.sym} 900 810 0 1 {name=l70 lab=gnd}
+T {wire load est.} 940 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 780 0 0 {name=M7 l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 750 0 1 {name=l71 lab=nx}
+C {devices/lab_pin.sym} 1180 780 0 0 {name=l72 lab=iz}
+C {devices/lab_pin.sym} 1220 810 0 1 {name=l73 lab=nw}
+C {devices/lab_pin.sym} 1220 780 0 1 {name=l74 lab=gnd}
+T {as M2 at 1/4, tail Vds match} 1240 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 780 0 0 {name=M8 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 750 0 1 {name=l75 lab=iz}
+C {devices/lab_pin.sym} 1480 780 0 0 {name=l76 lab=iz}
+C {devices/lab_pin.sym} 1520 810 0 1 {name=l77 lab=nx}
+C {devices/lab_pin.sym} 1520 780 0 1 {name=l78 lab=gnd}
+T {start-up path, off in use} 1540 820 0 0 0.2 0.2 {}
