@@ -52,23 +52,24 @@ xload6 load6 0 line_load
 xload7 load7 0 line_load
 
 * LOOP PROBE
-* The bias loop is opened in ac by forcing its dominant node x through 1 F. The loop gain is the
-* ratio of the forcing currents with the feedback node vb live and with vb held at ac ground, less one.
-* Both capacitors are set to 1 aF for the transient so that they do not hold the nodes.
+* The loop is opened in ac at the amplifier output x, which is forced through 1 F. The loop gain is
+* the ratio of the forcing currents with the mirror gate vgz live and with vgz held at ac ground,
+* less one. Both capacitors are set to 1 aF for the transient so that they do not hold the nodes.
 vforce force 0 dc 0 ac 1
 cforce force xbias.x 1
-chold xbias.vb hold 1
+chold xbias.vgz hold 1
 vhold hold 0 0
 
-.nodeset v(xbias.vb)=1.31 v(xbias.emitter)=0.6 v(xbias.vgp)={vdd-1.0} v(xbias.x)={vdd-1.75}
-+ v(xbias.vcb)=2.02 v(xbias.vgl)={vdd-1.0} v(xbias.reference)=1.4 v(xbias.dead)=0.02
-+ v(xbias.collector)=1.3 v(xbias.collector_8)=1.3 v(xbias.emitter_8)=0.65 v(xbias.tap_950)=0.95
-+ v(vcm1)={vdd-0.95} v(vcm2)={vdd-0.9} v(x1)={vdd-0.95} v(x2)={vdd-0.9}
-+ v(en_bias)={vdd} v(en_core)={vdd} v(en_bias_b)=0 v(en_core_b)=0
-+ v(xshift_bias.set)={vdd} v(xshift_core.set)={vdd} v(xshift_bias.set_b)=0 v(xshift_core.set_b)=0
-
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
+* OPERATING POINT
+* A failed operating point falls back to a transient one without an error, so the core is checked
+* for a live, balanced state before any figure is trusted.
+op
+let op_ok = (v(xbias.a) gt 0.4) * (abs(v(xbias.a) - v(xbias.b)) lt 2m) * (i(vsense1) gt 40u)
+set op_flag = "$&op_ok"
+echo "op_ok = $op_flag"
+
 * LOOP GAIN
 alter chold capacitance = 1e-18
 ac dec 20 1k 1g
@@ -85,7 +86,7 @@ meas ac dc_gain_db find loop_db at=1k
 let margin = 180 + phase_unity
 let unity_mhz = unity_hz*1e-6
 echo "unity_mhz = $&unity_mhz"
-echo "pm_deg = $&margin"
+set pm_text = "$&margin"
 alter cforce capacitance = 1e-18
 alter chold capacitance = 1e-18
 
@@ -142,6 +143,12 @@ echo "vcm2_drop_v = $&vcm2_drop"
 echo "icc_ma = $&icc_ma"
 echo "ipd_na = $&ipd_na"
 
-echo "settle_ns = $&settle_ns_value"
+set settle_text = "$&settle_ns_value"
+if $op_flag = 0
+  set pm_text = "-1"
+  set settle_text = "1e6"
+end
+echo "pm_deg = $pm_text"
+echo "settle_ns = $settle_text"
 .endc
 .end
