@@ -2,15 +2,26 @@ int1_ac: first integrator gain, CMFB loop and supply rejection
 .param vddd=1.2
 .options method=gear reltol=1e-4
 
-* SUPPLY AND REFERENCES
+* SUPPLY
 Vsupply vcc 0 DC {vdd} AC 0
 Vsense1 vcc vcc_int1 0
 Vsense2 vcc vcc_int2 0
-Vcm1 vcc vcm1 DC 0.95
-Vcm2 vcc vcm2 DC 0.9
-* The bias lines are PTAT like the bias cell's (80, 103 and 123 uA at -40, 27 and 85 C).
-Bib1 vcc ib1 I=103u*(temper+273.15)/300.15
-Bib2 vcc ib2 I=103u*(temper+273.15)/300.15
+Vlogic vddd 0 DC {vddd}
+
+* BIAS
+* The bias cell supplies the PTAT lines and the CM references, enabled through its level shifters.
+Xshift_bias vcc vddd 0 vddd en_bias en_bias_b level_shifter
+Xshift_core vcc vddd 0 vddd en_core en_core_b level_shifter
+Xshift_reset vcc vddd 0 0 rst rst_b level_shifter
+Xbias vcc 0 en_bias en_bias_b en_core en_core_b vcm1 vcm2 ib1 ib2 ib_cmp ib_ff ib_clk ib_buf iz_dac bias
+XMload_cmp ib_cmp ib_cmp load_cmp 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+XRload_cmp load_cmp 0 0 rppd w=1e-6 l=7.4e-6 m=1 b=0
+XMload_ff ib_ff ib_ff load_ff 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+XRload_ff load_ff 0 0 rppd w=1e-6 l=7.4e-6 m=1 b=0
+XMload_clk ib_clk ib_clk load_clk 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+XRload_clk load_clk 0 0 rppd w=1e-6 l=7.4e-6 m=1 b=0
+XMload_buf ib_buf ib_buf load_buf 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
+XRload_buf load_buf 0 0 rppd w=1e-6 l=7.4e-6 m=1 b=0
 
 * INPUTS
 Vin_p in_p_source 0 DC {vdd-1.0} AC 0.5
@@ -19,21 +30,20 @@ Rin_p in_p_source vin_p 50
 Rin_n in_n_source vin_n 50
 
 * FIRST AND SECOND INTEGRATORS
-Xint1 vcc_int1 0 vin_p vin_n x1_p x1_n vcm1 ib1 0 vcc vcc 0 integrator1
-Xint2 vcc_int2 0 x1_p x1_n x2_p x2_n vcm2 ib2 0 vcc integrator2
+Xint1 vcc_int1 0 vin_p vin_n x1_p x1_n vcm1 ib1 rst rst_b en_core en_core_b integrator1
+Xint2 vcc_int2 0 x1_p x1_n x2_p x2_n vcm2 ib2 rst rst_b integrator2
 Cpreamp_p x2_p 0 10f
 Cpreamp_n x2_n 0 10f
 
 * DAC OUTPUT REPLICA
-XRdac_base vcc dac_base 0 rppd w=1u l=41.7u m=1 b=0
-Idac_base dac_base 0 DC 100u
-Idac_ref vcc dac_ref DC 80u
-XMdac_ref dac_ref dac_ref dac_ref_source 0 sg13_hv_nmos w=12u l=1.5u ng=1 m=1
+* Two dump devices with the window closed, 0.4 mA each from I_Z. Their bases sit at vcm2, within
+* 0.1 V of the DAC's dump-high level.
+XMdac_ref iz_dac iz_dac dac_ref_source 0 sg13_hv_nmos w=12u l=1.5u ng=1 m=1
 XRdac_ref dac_ref_source 0 0 rppd w=1u l=18.9u m=1 b=0
-XQdac_p x1_p dac_base dac_emitter_p 0 npn13G2 Nx=1
-XQdac_n x1_n dac_base dac_emitter_n 0 npn13G2 Nx=1
-XMdac_p dac_emitter_p dac_ref dac_source_p 0 sg13_hv_nmos w=60u l=1.5u ng=4 m=1
-XMdac_n dac_emitter_n dac_ref dac_source_n 0 sg13_hv_nmos w=60u l=1.5u ng=4 m=1
+XQdac_p x1_p vcm2 dac_emitter_p 0 npn13G2 Nx=1
+XQdac_n x1_n vcm2 dac_emitter_n 0 npn13G2 Nx=1
+XMdac_p dac_emitter_p iz_dac dac_source_p 0 sg13_hv_nmos w=48u l=1.5u ng=4 m=1
+XMdac_n dac_emitter_n iz_dac dac_source_n 0 sg13_hv_nmos w=48u l=1.5u ng=4 m=1
 XRdac_p dac_source_p 0 0 rppd w=2u l=7.58u m=1 b=0
 XRdac_n dac_source_n 0 0 rppd w=2u l=7.58u m=1 b=0
 

@@ -10,25 +10,24 @@
 .include benches/macro.inc
 
 * INPUT
-* The input steps from its CM level during reset, so every run starts from one operating point.
-vinput_p vin_p_src 0 pwl(0 {vdd - 1.0} 0.5n {vdd - 1.0} 1.5n {vdd - 1.0 + 0.5 * full_scale * vin_fs})
-vinput_n vin_n_src 0 pwl(0 {vdd - 1.0} 0.5n {vdd - 1.0} 1.5n {vdd - 1.0 - 0.5 * full_scale * vin_fs})
+binput_p vin_p_src 0 v = ({vdd} - 1.0 + 0.5 * {full_scale * vin_fs}) * v(ramp)
+binput_n vin_n_src 0 v = ({vdd} - 1.0 - 0.5 * {full_scale * vin_fs}) * v(ramp)
 
 * CONTROLS
-* The integrators are held in reset for the first 2 ns, so the loop starts from its CM levels.
-vbias_en bias_en 0 {vddd}
-vcore_en core_en 0 {vddd}
-vreset int_reset 0 pwl(0 {vddd} 2n {vddd} 2.1n 0)
+* Enabled from power-up, the integrators held in reset until the bias has settled at 50 ns.
+vbias_en bias_en 0 pwl(0 0 1n 0 11n {vddd})
+vcore_en core_en 0 pwl(0 0 1n 0 11n {vddd})
+vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 50n {vddd} 50.1n 0)
 
 .control
-tran 5p 162n 0 5p
+tran 2p 212n 0 2p
 let clk = v(clk_p) - v(clk_n)
 let dout = v(dout_p) - v(dout_n)
 set wr_singlescale
 set wr_vecnames
 wrdata bits.txt clk dout
 let drawn = -v(vcc) * i(vsupply) - v(vddd) * i(vlogic)
-meas tran power_w avg drawn from=33n to=161n
+meas tran power_w avg drawn from=82n to=210n
 let power = power_w * 1e3
 echo "power_mw = $&power"
 .endc

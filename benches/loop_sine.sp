@@ -12,16 +12,16 @@
 .include benches/macro.inc
 
 * INPUT
-vinput_p vin_p_src 0 sin({vdd - 1.0} {0.5 * full_scale * amplitude_fs} {tone_hz} 1n)
-vinput_n vin_n_src 0 sin({vdd - 1.0} {-0.5 * full_scale * amplitude_fs} {tone_hz} 1n)
+binput_p vin_p_src 0 v = ({vdd} - 1.0 + 0.5 * {full_scale * amplitude_fs} * sin(2 * pi * {tone_hz} * time)) * v(ramp)
+binput_n vin_n_src 0 v = ({vdd} - 1.0 - 0.5 * {full_scale * amplitude_fs} * sin(2 * pi * {tone_hz} * time)) * v(ramp)
 
 * CONTROLS
-vbias_en bias_en 0 {vddd}
-vcore_en core_en 0 {vddd}
-vreset int_reset 0 pwl(0 {vddd} 2n {vddd} 2.1n 0)
+vbias_en bias_en 0 pwl(0 0 1n 0 11n {vddd})
+vcore_en core_en 0 pwl(0 0 1n 0 11n {vddd})
+vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 50n {vddd} 50.1n 0)
 
 .control
-tran 5p 546n 0 5p
+tran 2p 596n 0 2p
 let clk = v(clk_p) - v(clk_n)
 let dout = v(dout_p) - v(dout_n)
 set wr_singlescale

@@ -9,18 +9,17 @@
 .include benches/macro.inc
 
 * INPUT
-* Half of full scale from a quiet reference, so only the supply carries the tone. The input steps
-* from its CM level during reset, as in loop_dc.
-vinput_p vin_p_src 0 pwl(0 {vdd - 1.0} 0.5n {vdd - 1.0} 1.5n {vdd - 1.0 + 0.25 * full_scale})
-vinput_n vin_n_src 0 pwl(0 {vdd - 1.0} 0.5n {vdd - 1.0} 1.5n {vdd - 1.0 - 0.25 * full_scale})
+* Half of full scale from a quiet reference, so only the supply carries the tone.
+binput_p vin_p_src 0 v = ({vdd} - 1.0 + 0.25 * {full_scale}) * v(ramp)
+binput_n vin_n_src 0 v = ({vdd} - 1.0 - 0.25 * {full_scale}) * v(ramp)
 
 * CONTROLS
-vbias_en bias_en 0 {vddd}
-vcore_en core_en 0 {vddd}
-vreset int_reset 0 pwl(0 {vddd} 2n {vddd} 2.1n 0)
+vbias_en bias_en 0 pwl(0 0 1n 0 11n {vddd})
+vcore_en core_en 0 pwl(0 0 1n 0 11n {vddd})
+vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 50n {vddd} 50.1n 0)
 
 .control
-tran 5p 235n 0 5p
+tran 2p 285n 0 2p
 let clk = v(clk_p) - v(clk_n)
 let dout = v(dout_p) - v(dout_n)
 set wr_singlescale

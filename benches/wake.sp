@@ -52,7 +52,7 @@ cload_n dout_n 0 200f
 .save v(clk_p) v(clk_n) v(dout_p) v(dout_n)
 
 .control
-tran 5p 315n 0 5p
+tran 2p 315n 0 2p
 let clk = v(clk_p) - v(clk_n)
 let dout = v(dout_p) - v(dout_n)
 set wr_singlescale

@@ -50,16 +50,22 @@ level_shifter    vcc vddd gnd in out out_b
 integrator1      vcc gnd vin_p vin_n x1_p x1_n vcm1 ib rst rst_b en_core en_core_b
 integrator2      vcc gnd x1_p x1_n x2_p x2_n vcm2 ib rst rst_b
 clock_generator  vcc gnd clk_p clk_n ck_cmp_p ck_cmp_n ck_rz_p ck_rz_n ib
-comparator       see spice/core.spice
-flipflop         see spice/core.spice
-dac              see spice/core.spice
+comparator       vcc gnd x2_p x2_n ck_cmp_p ck_cmp_n c_p c_n ib
+flipflop         vcc gnd c_p c_n ck_cmp_p ck_cmp_n d_p d_n q_p q_n ib
+dac              vcc gnd d_p d_n ck_rz_p ck_rz_n x1_p x1_n iz
 output_buffer    vcc gnd in_p in_n out_p out_n ib
 ===============  ==========================================================================
 
 The core subcircuit is ``core vcc gnd x2_p x2_n ck_cmp_p ck_cmp_n ck_rz_p ck_rz_n x1_p x1_n
-q_p q_n ib_cmp ib_ff iz_dac``. The DAC's collectors are the core's ``x1_p`` and ``x1_n`` and
-connect straight to the first integrator's outputs. ``q_p`` and ``q_n`` drive the output
-buffer.
+q_p q_n ib_cmp ib_ff iz_dac``. The DAC's collectors are the core's ``x1_p`` and ``x1_n``. When
+x2_p is above x2_n at the sampling edge, q_p goes high and the DAC pulls its 0.8 mA from the
+core's ``x1_n`` pin in the next window. Raising vin_p raises x1_p and x2_p, so the modulator
+connects the core's ``x1_n`` pin to the first integrator's ``x1_p`` and the reverse. ``q_p``
+and ``q_n`` drive the output buffer.
+
+The clock generator makes ck_rz from a replica of the comparator and flip-flop stages, so the
+DAC window opens after the data has settled and tracks it over corners. Each clock pin draws
+0.1 mA of level-shift current.
 
 Nominal levels
 --------------

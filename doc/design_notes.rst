@@ -28,6 +28,77 @@ in the gm stages adds to the sum that the loop needs.
 Failures
 --------
 
+Each entry gives the cause and the fix. The figures come from the block testbenches named in
+each entry, run on the schematic at the corner given.
+
+Loop
+~~~~
+
+Loop latched at the first run
+    The first whole-loop run at typ drove x1 to a rail and gave a density of 0. A high q_p pulls
+    current from the core's x1_n pin, while raising vin_p raises x1_p, so the DAC fed back with
+    the wrong sign. The core's DAC pins now cross over to x1 in ``spice/modulator.spice``.
+
+Whole-macro operating point does not converge
+    With the macro enabled at t = 0, gmin and source stepping failed in the bias core and the
+    input pair, because npn13G2 self-heating gives Newton a NaN temperature at zero or runaway
+    current. The whole-loop, power-down and wake testbenches now start from VCC = 0 and ramp the
+    supply and the pin sources over 10 ns, so the first solution is trivial.
+
+Transient stops in the comparator during start-up
+    ``loop_dc`` with mismatch samples stopped with "timestep too small" in the comparator's clock
+    pair while the bias lines were still rising. The pair runs 1.2 mA in an Nx=1 device, whose
+    thermal resistance is 11.4 kK/W. At Nx=2 (6.1 kK/W) the same run goes through.
+
+Flip-flop data later than the window
+    In ``core_delay`` the DAC window first opened 10 ps before the data had settled, and ck_ff
+    came 19 ps after ck_cmp, before the comparator had resolved. A two-stage replica now makes
+    ck_ff about 30 ps after ck_cmp, and ck_rz passes a replica slave stage and a margin stage.
+
+Integrators
+~~~~~~~~~~~
+
+Low output resistance of the first integrator's loads
+    An hv pmos of 800u/2u at 0.9 mA gave only 246 kohm a side near VCC - 0.8 V. The loads are now
+    1600u/2u with 0.27 V of degeneration (400 to 490 kohm at every corner).
+
+CMFB margin
+    The first Miller-compensated CM loop had 21 deg of margin in ``int1_ac``. A lower input gm
+    and a 2 kohm nulling resistor give 76 deg, and only 20% of the load is driven by the CMFB.
+
+Clamps that leak at 85 C
+    Cross-coupled low-side clamps on x1 held overload Vce at 1.44 V but turned on 0.08 V below
+    the x1 CM at 85 C, so fast_hot DC gain fell to 15 dB. The low clamps are now emitter
+    followers per side at vcm1 - 0.25 V with a replica diode cancelling their Vbe.
+
+Input pair operating point at slow_cold
+    With eight Nx=1 input devices the first integrator's operating point never converged at
+    -40 C. At Nx=2 each device has about half the thermal resistance, and every corner converges.
+
+Bias and control
+~~~~~~~~~~~~~~~~
+
+Brokaw core replaced
+    The first Brokaw-type core latched into saturation at start-up, needed nodesets to converge
+    and took 148 ns to settle. It is replaced by a current-mode bandgap: an amplifier forces
+    equal voltages on a 1:8 pair of npn diodes, each node with a resistor to ground. The
+    amplifier's tail is fed by a resistor, so the amplifier is live from en_bias and the core has
+    no zero-current state. The PTAT line copies use Nx=10 devices, because Nx=1 copies ran away
+    thermally during Newton steps.
+
+Level shifter current without vddd
+    With vddd absent, a plain weak pull on each latch node left both nodes high, and the output
+    inverters drew 66 uA. One node now has a weak pull-up that is always on and the other an
+    nmos keeper gated by it.
+
+Measurements
+~~~~~~~~~~~~
+
+Vce measure over 99 devices
+    ngspice accepts at most 99 ``par()`` expressions in .meas cards, and the macro holds 103 npn.
+    The probe now writes a behavioural source that follows each device's Vce and measures its
+    node.
+
 Sequencer registers unknown after power-up
     The unit testbench held rst_n and enable low from time zero, so the asynchronous clear
     never saw an edge and every output stayed unknown. The inputs are now driven after time

@@ -37,18 +37,18 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=c_n}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=el}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l16 lab=gnd}
 T {latch} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 lab=el}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=ck_cmp_p}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 lab=et}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=gnd}
-T {latch side, ck high} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+T {latch side, Nx=2 for Rth} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 lab=ep}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=ck_cmp_n}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 lab=et}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 lab=gnd}
-T {track side, ck low} 1540 40 0 0 0.2 0.2 {}
+T {track side, Nx=2 for Rth} 1540 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 w=2e-06 l=1.659e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l25 lab=ccm}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l26 lab=c_n}
