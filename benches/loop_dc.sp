@@ -14,11 +14,11 @@ binput_p vin_p_src 0 v = ({vdd} - 1.0 + 0.5 * {full_scale * vin_fs}) * v(ramp)
 binput_n vin_n_src 0 v = ({vdd} - 1.0 - 0.5 * {full_scale * vin_fs}) * v(ramp)
 
 * CONTROLS
-* Enabled from power-up, the integrators held in reset until 100 ns, when the bias lines and
-* the DAC tails have settled.
+* Enabled from power-up, the integrators held in reset until 50 ns. The DAC tails take until about
+* 110 ns to reach full current, so the count starts at 132 ns.
 vbias_en bias_en 0 pwl(0 0 1n 0 11n {vddd})
 vcore_en core_en 0 pwl(0 0 1n 0 11n {vddd})
-vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 100n {vddd} 100.1n 0)
+vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 50n {vddd} 50.1n 0)
 
 .control
 tran 2p 262n 0 2p

@@ -18,7 +18,7 @@ binput_n vin_n_src 0 v = ({vdd} - 1.0 - 0.5 * {full_scale * amplitude_fs} * sin(
 * CONTROLS
 vbias_en bias_en 0 pwl(0 0 1n 0 11n {vddd})
 vcore_en core_en 0 pwl(0 0 1n 0 11n {vddd})
-vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 100n {vddd} 100.1n 0)
+vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 50n {vddd} 50.1n 0)
 
 .control
 tran 2p 646n 0 2p
