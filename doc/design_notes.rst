@@ -50,6 +50,36 @@ Transient stops in the comparator during start-up
     pair while the bias lines were still rising. The pair runs 1.2 mA in an Nx=1 device, whose
     thermal resistance is 11.4 kK/W. At Nx=2 (6.1 kK/W) the same run goes through.
 
+Comparator input too small
+    With Gm2 at 0.25 mS the second integrator gave the comparator about 1 mV at the sampling
+    instant (median of 70 clocks in a ``loop_dc`` run at typ), and the loop stayed saturated for
+    40 to 50 ns after reset. Only the ratio of the loop's paths matters for a 1-bit quantizer, so
+    Gm2 is now 0.8 mS (R_E2 of 8 um rppd), which gives x2 about 20 mV.
+
+Slow start of the DAC tails
+    After the bias lines come up, the DAC's reference node takes about 60 ns to reach its level
+    (0.9 V to 1.69 V from 50 ns to 108 ns at typ), so the DAC current reaches 0.78 mA only near
+    110 ns. Counting from 82 ns gave a density of 0.781 instead of 0.75. The loop testbenches now
+    count from 132 ns. The wake sequence leaves only 48 ns between core_en and the reset release,
+    so this start-up time is an open item of the DAC.
+
+Transient stops while the integrators are held in reset
+    Holding int_reset until 100 ns, while the DAC tails were still starting, stopped every
+    whole-loop run at typ near 52 ns with "timestep too small" in the input pair or the
+    comparator. Releasing the reset at 50 ns lets the same runs finish. The wake testbench, which
+    follows the sequencer (tails off until core_en, reset held to 140 ns), still stops between 72
+    and 80 ns at every corner, so its rows stay open.
+
+Comparator clock pair saturates while x2 sits low
+    Most whole-loop runs that stop with "timestep too small" stop in the comparator between 44
+    and 80 ns. In ``loop_dc`` at slow_cold (sample 1) x2 sat at VCC - 1.61 V at 58 ns, 0.7 V below
+    its CM level, while ck_cmp was still near VCC - 1.3 V with little swing. The track-side clock
+    device then had Vbe near 1.0 V and Vce of 20 mV, deep in saturation, and the run stopped
+    there with or without self-heating in the comparator. The second integrator sets its output
+    CM only by the Vsg of its pmos loads, and its floor clamps sit near VCC - 2 Vbe, so nothing
+    holds x2 up during start-up. This is open: it needs a CM loop on x2 or floor clamps near
+    VCC - 1.2 V.
+
 Flip-flop data later than the window
     In ``core_delay`` the DAC window first opened 10 ps before the data had settled, and ck_ff
     came 19 ps after ck_cmp, before the comparator had resolved. A two-stage replica now makes

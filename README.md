@@ -22,7 +22,61 @@ down between bursts and wakes it in a bounded time.
  seq_clk, rst_n, enable ---> sequencer (1.2 V) ---> level_shifter ---> bias, tails, reset
 ```
 
-RESULTS_TABLE
+## Results
+
+Figures from one whole `signoff run signoff/dahl.toml` of this revision's circuits on
+2026-12-19, on the schematic (no block is drawn yet), at the corner named. No figure comes from
+the loop model, which is not built yet. Open items and their reasons are in `signoff/pending`.
+
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| main_sine | >= 40 dB | not measured: the typ run stops at 60.5 ns | schematic | pending |
+| npn_vce | <= 1.5 V at 3.6 V | not measured: wake runs stop before core_en | schematic | pending |
+| wake_density | 0.72 to 0.78 | not measured: wake runs stop before core_en | schematic | pending |
+| density_half_fs | 0.72 to 0.78, 4 seeds a corner | typ 0.730 nominal; seeds 0.641 to 0.785; 5 of 12 seed runs stop | schematic | pending |
+| main_dc_negative | 0.22 to 0.28 | typ 0.270, fast_hot 0.266, slow_cold stops | schematic | pending |
+| power | <= 60 mW at typ | 40.0 mW | schematic | met |
+| int1_psrr | >= 40 dB | typ 36.8 dB; slow_cold and fast_hot stop | schematic | pending |
+| int1_dc_gain | >= 40 dB | 47.8 to 50.5 dB | schematic | met |
+| cmfb_phase_margin | >= 45 deg | 76.4 to 77.0 deg | schematic | met |
+| bias_phase_margin | >= 45 deg | 47.8 to 48.3 deg | schematic | met |
+| bias_startup | <= 60 ns | 53.2 to 61.7 ns (slow_cold over) | schematic | pending |
+| powerdown_current | <= 5 uA at fast_hot | 4.98 uA | schematic | met |
+| core_delay | <= 125 ps, extracted | 79.5 to 100.9 ps (schematic, window running) | schematic | met on the schematic; extraction pending with the drawn core |
+| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.730, fast_hot 0.734, slow_cold stops | schematic | pending |
+| model_sndr, model_density_match | 46 dB, 0.02 | no model yet | model | pending |
+| sequencer rows | 0 failures, 0 unknown, no violations, slack >= 0 | no bench or flow yet | logic | pending |
+
+Most whole-loop runs away from typ, and the wake runs at every corner, stop during start-up with
+"timestep too small" in the comparator or an input pair. The design notes trace the comparator
+stops to x2 falling far below its CM level while the tails start. These rows stay open until
+that is fixed; they are not counted as met.
+
+The nominal typ loop_dc run took about 8 minutes for 524 clocks on one thread, about 0.9 s a
+clock with a 2 ps step limit. The whole sign-off run took 36 minutes on 8 cores.
+
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vin_p, vin_n | in | CM VCC - 1.0 V, full scale 0.4 V differential peak | signal, each pin from a 50 ohm source |
+| clk_p, clk_n | in | CM VCC - 0.5 V, 0.5 V peak-to-peak a side, duty 50 +- 0.5% at the differential crossing | 2 GHz sampling clock, 50 ohm source; each pin draws 0.1 mA |
+| dout_p, dout_n | out | CML, VCC to VCC - 0.3 V | bitstream into 200 fF |
+| seq_clk | in | 1.2 V CMOS | 125 MHz sequencer clock |
+| rst_n | in | 1.2 V CMOS | asynchronous reset, synchronous release |
+| enable | in | 1.2 V CMOS, from a register on seq_clk | burst request; low forces power-down at once |
+| ready | out | 1.2 V CMOS | bitstream valid |
+| vcc, vddd, gnd | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, 0 V | analog, logic, ground |
+
+Full scale is set by the RZ window, which is half of one clock period, so the clock's duty cycle
+enters it directly. A 0.5% duty error moves full scale by 1%, which the density budget carries.
+
+The sequencer steps the macro up on enable: bias_en at the first seq_clk edge, core_en 8 cycles
+later, int_reset released at 14 and ready at 24. Enable low or rst_n low returns it to power-down
+without a clock edge. seq_clk is gated with enable ahead of the state registers, so only the
+reset synchroniser and the clock gate see the clock in power-down.
+
 
 ## Commands
 
