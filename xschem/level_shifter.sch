@@ -11,6 +11,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=in_b}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vddd}
 T {input inverter, vddd side} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input inverter, half of M1} 480 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=in_b}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=gnd}
@@ -58,6 +59,7 @@ C {devices/lab_pin.sym} 20 670 0 1 {name=l35 lab=out}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l36 lab=vcc}
 T {50 fF load} 60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 640 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half of M9, 50 fF load} 480 580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 440 610 0 1 {name=l37 lab=out}
 C {devices/lab_pin.sym} 400 640 0 0 {name=l38 lab=set_b}
 C {devices/lab_pin.sym} 440 670 0 1 {name=l39 lab=gnd}
@@ -69,6 +71,7 @@ C {devices/lab_pin.sym} 860 670 0 1 {name=l43 lab=out_b}
 C {devices/lab_pin.sym} 860 640 0 1 {name=l44 lab=vcc}
 T {50 fF load} 900 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 640 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half of M11, 50 fF load} 1320 580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1280 610 0 1 {name=l45 lab=out_b}
 C {devices/lab_pin.sym} 1240 640 0 0 {name=l46 lab=set}
 C {devices/lab_pin.sym} 1280 670 0 1 {name=l47 lab=gnd}
