@@ -52,8 +52,9 @@ Most whole-loop runs away from typ, and the wake runs at every corner, stop duri
 stops to x2 falling far below its CM level while the tails start. These rows stay open until
 that is fixed; they are not counted as met.
 
-The nominal typ loop_dc run took about 8 minutes for 524 clocks on one thread, about 0.9 s a
-clock with a 2 ps step limit. The whole sign-off run took 36 minutes on 8 cores.
+In that run the nominal typ loop_dc deck took 853 s for 524 clocks on one thread (1.6 s a clock,
+with a 2 ps step limit and eight runs sharing the machine). The 39 runs added up to 14,395 s, and
+the spec check took 36 minutes on 8 cores.
 
 
 ## Pins
