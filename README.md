@@ -54,7 +54,9 @@ that is fixed; they are not counted as met.
 
 In that run the nominal typ loop_dc deck took 853 s for 524 clocks on one thread (1.6 s a clock,
 with a 2 ps step limit and eight runs sharing the machine). The 39 runs added up to 14,395 s, and
-the spec check took 36 minutes on 8 cores.
+the spec check took 36 minutes on 8 cores. `.ci/run` on a clean clone with an empty HOME took
+2116 s (35 minutes) on 8 cores and ended in SIGNOFF OPEN. A 2-core machine would need about two
+hours for the same runs, at the 120-minute CI limit.
 
 
 ## Pins
