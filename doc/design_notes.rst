@@ -54,7 +54,10 @@ Comparator input too small
     With Gm2 at 0.25 mS the second integrator gave the comparator about 1 mV at the sampling
     instant (median of 70 clocks in a ``loop_dc`` run at typ), and the loop stayed saturated for
     40 to 50 ns after reset. Only the ratio of the loop's paths matters for a 1-bit quantizer, so
-    Gm2 is now 0.8 mS (R_E2 of 8 um rppd), which gives x2 about 20 mV.
+    Gm2 is now 0.8 mS (R_E2 of 8 um rppd), which scales x2 up about three times. The
+    new x2 swing is a scaling estimate, not a measured figure, because the whole-loop runs that
+    would show it stop in start-up. A scratch run at typ with the new R_E2 left saturation at
+    92 ns instead of 104 ns.
 
 Slow start of the DAC tails
     After the bias lines come up, the DAC's reference node takes about 60 ns to reach its level

@@ -71,7 +71,7 @@ T {2 instances: heating} 380 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 280 0 0 {name=Remitter w=1e-6 l=8e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 250 0 0 {name=l35 lab=emitter_p}
 C {devices/lab_pin.sym} 640 310 0 0 {name=l36 lab=emitter_n}
-T {Gm2 0.8 mS: 20 mV at x2} 700 260 0 0 0.2 0.2 {}
+T {Gm2 0.8 mS: 3x x2 swing} 700 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 280 0 0 {name=Mload_p l=1u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 310 0 1 {name=l37 lab=x2_p}
 C {devices/lab_pin.sym} 940 280 0 0 {name=l38 lab=load_gate}
