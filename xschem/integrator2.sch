@@ -104,18 +104,18 @@ C {sg13g2_pr/cap_cmim.sym} 320 560 0 0 {name=Cintegrator model=cap_cmim w=18.3e-
 C {devices/lab_pin.sym} 320 530 0 0 {name=l53 lab=cap_p}
 C {devices/lab_pin.sym} 320 590 0 0 {name=l54 lab=cap_n}
 T {C2 = 0.5 pF} 380 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 560 0 0 {name=Mreset_p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 560 0 0 {name=Mdiode_p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 590 0 1 {name=l55 lab=x2_p}
 C {devices/lab_pin.sym} 620 560 0 0 {name=l56 lab=rst_b}
-C {devices/lab_pin.sym} 660 530 0 1 {name=l57 lab=vcm2}
+C {devices/lab_pin.sym} 660 530 0 1 {name=l57 lab=load_gate}
 C {devices/lab_pin.sym} 660 560 0 1 {name=l58 lab=vcc}
-T {small: settles in reset} 700 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 560 0 0 {name=Mreset_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode loads in reset: 2 ns on 1.1 pF} 700 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 560 0 0 {name=Mdiode_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 590 0 1 {name=l59 lab=x2_n}
 C {devices/lab_pin.sym} 940 560 0 0 {name=l60 lab=rst_b}
-C {devices/lab_pin.sym} 980 530 0 1 {name=l61 lab=vcm2}
+C {devices/lab_pin.sym} 980 530 0 1 {name=l61 lab=load_gate}
 C {devices/lab_pin.sym} 980 560 0 1 {name=l62 lab=vcc}
-T {small: settles in reset} 1020 540 0 0 0.2 0.2 {}
+T {diode loads in reset: 2 ns on 1.1 pF} 1020 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 560 0 0 {name=Mreset_across_p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 590 0 1 {name=l63 lab=x2_p}
 C {devices/lab_pin.sym} 1260 560 0 0 {name=l64 lab=rst_b}
