@@ -41,7 +41,9 @@ aseq_in [seq_clk rst_n enable] [seq_clk_d rst_n_d enable_d] logic_in
 aseq [seq_clk_d rst_n_d enable_d] [bias_en_d core_en_d int_reset_d ready_d] sequencer
 aseq_out [bias_en_d core_en_d int_reset_d ready_d] [bias_en core_en int_reset ready] logic_out
 rready ready 0 1meg
-.model logic_in adc_bridge in_low={0.4 * vddd} in_high={0.6 * vddd} rise_delay=20p fall_delay=20p
+* One threshold, so that no unknown reaches the RTL: Icarus would count 0 to X and X to 1 on
+* one seq_clk rise as two edges and run the sequencer at twice its speed.
+.model logic_in adc_bridge in_low={0.5 * vddd} in_high={0.5 * vddd} rise_delay=20p fall_delay=20p
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=80p t_fall=80p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
@@ -49,14 +51,29 @@ rready ready 0 1meg
 xdut vcc vddd 0 vin_p vin_n clk_p clk_n dout_p dout_n bias_en core_en int_reset dahl
 cload_p dout_p 0 200f
 cload_n dout_n 0 200f
-.save v(clk_p) v(clk_n) v(dout_p) v(dout_n)
+.save v(clk_p) v(clk_n) v(dout_p) v(dout_n) v(vddd) v(bias_en) v(core_en) v(int_reset)
 
 .control
-tran 2p 315n 0 2p
+tran 10p 315n 0 10p
 let clk = v(clk_p) - v(clk_n)
 let dout = v(dout_p) - v(dout_n)
 set wr_singlescale
 set wr_vecnames
 wrdata bits.txt clk dout
+
+* SEQUENCE TIMES
+let bias_en_level = v(bias_en) - 0.5 * v(vddd)
+let core_en_level = v(core_en) - 0.5 * v(vddd)
+let reset_level = v(int_reset) - 0.5 * v(vddd)
+meas tran bias_en_s when bias_en_level=0 rise=1
+meas tran core_en_s when core_en_level=0 rise=1
+meas tran release_s when reset_level=0 fall=1
+let bias_en_ns = bias_en_s * 1e9
+let core_en_ns = core_en_s * 1e9
+let release_ns = release_s * 1e9
+echo "bias_en_ns = $&bias_en_ns"
+echo "core_en_ns = $&core_en_ns"
+echo "release_ns = $&release_ns"
+rusage time
 .endc
 .end
