@@ -156,23 +156,23 @@ C {sg13g2_pr/rppd.sym} 320 840 0 0 {name=Rtrim_n w=2e-6 l=11.36e-6 model=rppd bo
 C {devices/lab_pin.sym} 320 810 0 0 {name=l87 lab=vcc}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l88 lab=trim_source_n}
 T {0.27 V degeneration} 380 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 840 0 0 {name=Mload_bias l=2u w=80u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 840 0 0 {name=Mload_bias l=2u w=1280u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 870 0 1 {name=l89 lab=load_bias}
 C {devices/lab_pin.sym} 620 840 0 0 {name=l90 lab=load_bias}
 C {devices/lab_pin.sym} 660 810 0 1 {name=l91 lab=load_bias_source}
 C {devices/lab_pin.sym} 660 840 0 1 {name=l92 lab=vcc}
-T {1/16 of a load} 700 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 840 0 0 {name=Rload_bias w=1e-6 l=22.73e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {copy of a load: gates settle fast} 700 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 840 0 0 {name=Rload_bias w=4e-6 l=5.68e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 960 810 0 0 {name=l93 lab=vcc}
 C {devices/lab_pin.sym} 960 870 0 0 {name=l94 lab=load_bias_source}
-T {16 x load degeneration} 1020 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 840 0 0 {name=Mload_bias_sink l=1.5u w=12.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {as load degeneration} 1020 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 840 0 0 {name=Mload_bias_sink l=1.5u w=210.8u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 810 0 1 {name=l95 lab=load_bias}
 C {devices/lab_pin.sym} 1260 840 0 0 {name=l96 lab=ib}
 C {devices/lab_pin.sym} 1300 870 0 1 {name=l97 lab=load_bias_sink}
 C {devices/lab_pin.sym} 1300 840 0 1 {name=l98 lab=gnd}
-T {45 uA} 1340 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 840 0 0 {name=Rload_bias_sink w=1e-6 l=33.67e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.75 mA: a load's share at the tie} 1340 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 840 0 0 {name=Rload_bias_sink w=2e-6 l=4.02e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 810 0 0 {name=l99 lab=load_bias_sink}
 C {devices/lab_pin.sym} 1600 870 0 0 {name=l100 lab=gnd}
 T {0.4 V degeneration} 1660 820 0 0 0.2 0.2 {}
@@ -182,13 +182,13 @@ C {devices/lab_pin.sym} 1900 840 0 0 {name=l102 lab=en_core}
 C {devices/lab_pin.sym} 1940 810 0 1 {name=l103 lab=vcc}
 C {devices/lab_pin.sym} 1940 840 0 1 {name=l104 lab=vcc}
 T {loads off in power-down} 1980 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 840 0 0 {name=Mcmfb_tail1 l=1.5u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 840 0 0 {name=Mcmfb_tail1 l=1.5u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 810 0 1 {name=l105 lab=cmfb_tail1}
 C {devices/lab_pin.sym} 2220 840 0 0 {name=l106 lab=ib}
 C {devices/lab_pin.sym} 2260 870 0 1 {name=l107 lab=cmfb_tail_source1}
 C {devices/lab_pin.sym} 2260 840 0 1 {name=l108 lab=gnd}
-T {12.5 uA} 2300 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=Rcmfb_tail1 w=1e-6 l=121.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {25 uA: slews the trim gates} 2300 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1120 0 0 {name=Rcmfb_tail1 w=1e-6 l=60.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1090 0 0 {name=l109 lab=cmfb_tail_source1}
 C {devices/lab_pin.sym} 0 1150 0 0 {name=l110 lab=gnd}
 T {0.4 V degeneration} 60 1100 0 0 0.2 0.2 {}
@@ -204,13 +204,13 @@ C {devices/lab_pin.sym} 620 1120 0 0 {name=l116 lab=vcm1}
 C {devices/lab_pin.sym} 660 1150 0 1 {name=l117 lab=cmfb_tail1}
 C {devices/lab_pin.sym} 660 1120 0 1 {name=l118 lab=gnd}
 T {matches sense device} 700 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1120 0 0 {name=Mcmfb_tail2 l=1.5u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1120 0 0 {name=Mcmfb_tail2 l=1.5u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1090 0 1 {name=l119 lab=cmfb_tail2}
 C {devices/lab_pin.sym} 940 1120 0 0 {name=l120 lab=ib}
 C {devices/lab_pin.sym} 980 1150 0 1 {name=l121 lab=cmfb_tail_source2}
 C {devices/lab_pin.sym} 980 1120 0 1 {name=l122 lab=gnd}
-T {12.5 uA} 1020 1100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 1120 0 0 {name=Rcmfb_tail2 w=1e-6 l=121.2e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {25 uA} 1020 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 1120 0 0 {name=Rcmfb_tail2 w=1e-6 l=60.6e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 1090 0 0 {name=l123 lab=cmfb_tail_source2}
 C {devices/lab_pin.sym} 1280 1150 0 0 {name=l124 lab=gnd}
 T {0.4 V degeneration} 1340 1100 0 0 0.2 0.2 {}
@@ -231,22 +231,22 @@ C {devices/lab_pin.sym} 2260 1150 0 1 {name=l133 lab=cmfb_mirror}
 C {devices/lab_pin.sym} 2220 1120 0 0 {name=l134 lab=cmfb_mirror}
 C {devices/lab_pin.sym} 2260 1090 0 1 {name=l135 lab=vcc}
 C {devices/lab_pin.sym} 2260 1120 0 1 {name=l136 lab=vcc}
-T {12.5 uA mirror} 2300 1100 0 0 0.2 0.2 {}
+T {25 uA mirror} 2300 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=Mcmfb_out l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l137 lab=cmfb_out}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l138 lab=cmfb_mirror}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l139 lab=vcc}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l140 lab=vcc}
-T {12.5 uA mirror} 60 1380 0 0 0.2 0.2 {}
+T {25 uA mirror} 60 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 1400 0 0 {name=Rcompensation w=1e-6 l=7.58e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 1370 0 0 {name=l141 lab=cmfb_out}
 C {devices/lab_pin.sym} 320 1430 0 0 {name=l142 lab=cmfb_zero}
 T {nulling resistor} 380 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1400 0 0 {name=Ccompensation_p model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 1400 0 0 {name=Ccompensation_p model=cap_cmim w=30e-6 l=15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1370 0 0 {name=l143 lab=cmfb_zero}
 C {devices/lab_pin.sym} 640 1430 0 0 {name=l144 lab=x1_p}
 T {Miller, CM loop} 700 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 1400 0 0 {name=Ccompensation_n model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 1400 0 0 {name=Ccompensation_n model=cap_cmim w=30e-6 l=15e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1370 0 0 {name=l145 lab=cmfb_zero}
 C {devices/lab_pin.sym} 960 1430 0 0 {name=l146 lab=x1_n}
 T {Miller, CM loop} 1020 1380 0 0 0.2 0.2 {}
@@ -268,18 +268,6 @@ C {sg13g2_pr/cap_cmim.sym} 2240 1400 0 0 {name=Cintegrator model=cap_cmim w=36.5
 C {devices/lab_pin.sym} 2240 1370 0 0 {name=l155 lab=cap_p}
 C {devices/lab_pin.sym} 2240 1430 0 0 {name=l156 lab=cap_n}
 T {C1 = 2 pF} 2300 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1680 0 0 {name=Mreset_p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1710 0 1 {name=l157 lab=x1_p}
-C {devices/lab_pin.sym} -20 1680 0 0 {name=l158 lab=rst_b}
-C {devices/lab_pin.sym} 20 1650 0 1 {name=l159 lab=vcm1}
-C {devices/lab_pin.sym} 20 1680 0 1 {name=l160 lab=vcc}
-T {small: settles in reset} 60 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1680 0 0 {name=Mreset_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 1710 0 1 {name=l161 lab=x1_n}
-C {devices/lab_pin.sym} 300 1680 0 0 {name=l162 lab=rst_b}
-C {devices/lab_pin.sym} 340 1650 0 1 {name=l163 lab=vcm1}
-C {devices/lab_pin.sym} 340 1680 0 1 {name=l164 lab=vcc}
-T {small: settles in reset} 380 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 1680 0 0 {name=Mreset_across_p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 1710 0 1 {name=l165 lab=x1_p}
 C {devices/lab_pin.sym} 620 1680 0 0 {name=l166 lab=rst_b}
@@ -412,3 +400,21 @@ C {devices/capa.sym} 640 2520 0 0 {name=Cwire_emitter_n m=1 value=15f}
 C {devices/lab_pin.sym} 640 2490 0 0 {name=l245 lab=emitter_n}
 C {devices/lab_pin.sym} 640 2550 0 0 {name=l246 lab=gnd}
 T {wire load est.} 700 2500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 2520 0 0 {name=Mcmfb_tie l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1940 2550 0 1 {name=l257 lab=cmfb_out}
+C {devices/lab_pin.sym} 1900 2520 0 0 {name=l258 lab=rst_b}
+C {devices/lab_pin.sym} 1940 2490 0 1 {name=l259 lab=load_bias}
+C {devices/lab_pin.sym} 1940 2520 0 1 {name=l260 lab=vcc}
+T {trims held at the replica level in reset} 1980 2500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 2520 0 0 {name=Mreset_p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2260 2550 0 1 {name=l261 lab=x1_p}
+C {devices/lab_pin.sym} 2220 2520 0 0 {name=l262 lab=rst_b}
+C {devices/lab_pin.sym} 2260 2490 0 1 {name=l263 lab=vcm1}
+C {devices/lab_pin.sym} 2260 2520 0 1 {name=l264 lab=vcc}
+T {small: settles in reset} 2300 2500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=Mreset_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l265 lab=x1_n}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l266 lab=rst_b}
+C {devices/lab_pin.sym} 20 2770 0 1 {name=l267 lab=vcm1}
+C {devices/lab_pin.sym} 20 2800 0 1 {name=l268 lab=vcc}
+T {small: settles in reset} 60 2780 0 0 0.2 0.2 {}
