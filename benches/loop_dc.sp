@@ -13,23 +13,17 @@
 binput_p vin_p_src 0 v = ({vdd} - 1.0 + 0.5 * {full_scale * vin_fs}) * v(ramp)
 binput_n vin_n_src 0 v = ({vdd} - 1.0 - 0.5 * {full_scale * vin_fs}) * v(ramp)
 
-* CONTROLS
-* Enabled from power-up, the integrators held in reset until 50 ns. The DAC tails take until about
-* 110 ns to reach full current, so the count starts at 132 ns.
-vbias_en bias_en 0 pwl(0 0 1n 0 11n {vddd})
-vcore_en core_en 0 pwl(0 0 1n 0 11n {vddd})
-vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 50n {vddd} 50.1n 0)
-
 .control
-tran 2p 262n 0 2p
+tran 10p 272n 0 10p
 let clk = v(clk_p) - v(clk_n)
 let dout = v(dout_p) - v(dout_n)
 set wr_singlescale
 set wr_vecnames
 wrdata bits.txt clk dout
 let drawn = -v(vcc) * i(vsupply) - v(vddd) * i(vlogic)
-meas tran power_w avg drawn from=132n to=260n
+meas tran power_w avg drawn from=142n to=270n
 let power = power_w * 1e3
 echo "power_mw = $&power"
+rusage time
 .endc
 .end

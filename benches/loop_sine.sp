@@ -15,13 +15,8 @@
 binput_p vin_p_src 0 v = ({vdd} - 1.0 + 0.5 * {full_scale * amplitude_fs} * sin(2 * pi * {tone_hz} * time)) * v(ramp)
 binput_n vin_n_src 0 v = ({vdd} - 1.0 - 0.5 * {full_scale * amplitude_fs} * sin(2 * pi * {tone_hz} * time)) * v(ramp)
 
-* CONTROLS
-vbias_en bias_en 0 pwl(0 0 1n 0 11n {vddd})
-vcore_en core_en 0 pwl(0 0 1n 0 11n {vddd})
-vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 50n {vddd} 50.1n 0)
-
 .control
-tran 2p 646n 0 2p
+tran 10p 656n 0 10p
 let clk = v(clk_p) - v(clk_n)
 let dout = v(dout_p) - v(dout_n)
 set wr_singlescale
