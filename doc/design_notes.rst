@@ -62,26 +62,54 @@ Comparator input too small
 Slow start of the DAC tails
     After the bias lines come up, the DAC's reference node takes about 60 ns to reach its level
     (0.9 V to 1.69 V from 50 ns to 108 ns at typ), so the DAC current reaches 0.78 mA only near
-    110 ns. Counting from 82 ns gave a density of 0.781 instead of 0.75. The loop testbenches now
-    count from 132 ns. The wake sequence leaves only 48 ns between core_en and the reset release,
-    so this start-up time is an open item of the DAC.
+    110 ns. Counting from 82 ns gave a density of 0.781 instead of 0.75. In a ``loop_dc`` run at
+    typ the DAC tails came within 2% of their final current at about 106 ns, so the loop
+    testbenches now release the reset at 110 ns and count from 142 ns, 64 clocks later. The wake
+    sequence leaves only 48 ns between core_en and the reset release, so this start-up time is
+    still an open item of the DAC.
 
-Transient stops while the integrators are held in reset
-    Holding int_reset until 100 ns, while the DAC tails were still starting, stopped every
-    whole-loop run at typ near 52 ns with "timestep too small" in the input pair or the
-    comparator. Releasing the reset at 50 ns lets the same runs finish. The wake testbench, which
-    follows the sequencer (tails off until core_en, reset held to 140 ns), still stops between 72
-    and 80 ns at every corner, so its rows stay open.
+x2 collapses while the tails start
+    Most whole-loop runs stopped with "timestep too small" in the comparator between 44 and 80 ns,
+    and every wake run stopped in the comparator or integrator2 between 72 and 80 ns. In
+    ``loop_dc`` at slow_cold (sample 1) x2 sat at VCC - 1.61 V at 58 ns, 0.7 V below its CM level,
+    while ck_cmp was still near VCC - 1.3 V with little swing, so the comparator's track-side
+    clock device was deep in saturation. The second integrator set its output CM only through
+    its loads' gate node, which sees x2 through two 180 kohm sense resistors and carries 1.1 pF
+    of gate, a 100 ns time constant, and its reset tied x2 to vcm2, which cannot hold the loads'
+    current. In reset the loads are now diode-connected by two switches from the gate node to
+    x2, and the reset only shorts x2_p to x2_n. In a ``loop_dc`` run at typ x2's CM stayed at
+    VCC - 0.89 V through the reset (vcm2 is VCC - 0.90 V), and the typ runs of ``loop_dc`` and
+    ``wake`` now end. x2 still has no CM loop of its own referenced to vcm2.
 
-Comparator clock pair saturates while x2 sits low
-    Most whole-loop runs that stop with "timestep too small" stop in the comparator between 44
-    and 80 ns. In ``loop_dc`` at slow_cold (sample 1) x2 sat at VCC - 1.61 V at 58 ns, 0.7 V below
-    its CM level, while ck_cmp was still near VCC - 1.3 V with little swing. The track-side clock
-    device then had Vbe near 1.0 V and Vce of 20 mV, deep in saturation, and the run stopped
-    there with or without self-heating in the comparator. The second integrator sets its output
-    CM only by the Vsg of its pmos loads, and its floor clamps sit near VCC - 2 Vbe, so nothing
-    holds x2 up during start-up. This is open: it needs a CM loop on x2 or floor clamps near
-    VCC - 1.2 V.
+First integrator's CM far below vcm1 when counting starts
+    In the same ``loop_dc`` run at typ, x1's CM sat at VCC - 1.67 V through the reset and at
+    VCC - 1.44 to 1.47 V through the whole count (vcm1 is VCC - 0.96 V), so the low clamps held
+    x1. A start-up transient of the ``int1_ac`` circuit showed three causes. The loads' gate
+    node (two 1280u/2u devices, some 20 pF by our estimate) was pulled from VCC by a 45 uA
+    replica leg and settled after about 200 ns. The CMFB drove the trim gates from VCC with
+    12.5 uA tails, about 5 mV/ns, while the trims sit 1.5 V below VCC. The reset ties x1 to vcm1,
+    and the current that x1 lacked dragged vcm1 down by 0.5 V, so the CMFB saw no error until
+    the release.
+
+    The load replica is now a full copy of one load at 0.75 mA, the trims are held at the
+    replica's gate level during the reset (the ratio of loads to trims then gives the nominal
+    current at typ), the CMFB tails run at 25 uA, and the Miller capacitors are doubled.
+    ``int1_ac`` gives 53 to 58 deg of CM margin (76 deg before) and the same DC gain. In that
+    transient at typ, x1's CM comes within 40 mV of vcm1 at 200 ns after a release at 110 ns.
+    x1 still sits low during the reset while the replica settles, and at slow_cold and fast_hot
+    the trims must move 0.1 to 0.35 V after the release, because the loads follow the PTAT
+    lines while the DAC's current follows I_Z. A replica leg fed partly from I_Z would remove
+    that term; an extra I_Z output of the bias cell cost 1.7 deg of the bias loop's margin and
+    1.5 ns of its settling at typ, so it waits for the bias cell's revision.
+
+Step limit of the whole-loop testbenches
+    The whole-loop runs used a 2 ps step limit. One nominal ``loop_dc`` run at typ was repeated
+    with 5 ps and 10 ps while eight other runs shared the machine. 2 ps and 10 ps gave the same
+    bitstream count (density 0.7305), and 5 ps one bit less (0.7266). 5 ps took 1369 s and 10 ps
+    1273 s of CPU time; the 2 ps deck printed no CPU time, and the process list showed about
+    2000 s. The step is set by the circuit's own edges above 5 ps, so the whole-loop testbenches
+    now use 10 ps. A tolerance of 1e-3 instead of 1e-4 stopped the 10 ps run at 67 ns with
+    "timestep too small" in the input pair, so the tolerance stays.
 
 Flip-flop data later than the window
     In ``core_delay`` the DAC window first opened 10 ps before the data had settled, and ck_ff
@@ -131,6 +159,13 @@ Vce measure over 99 devices
     ngspice accepts at most 99 ``par()`` expressions in .meas cards, and the macro holds 103 npn.
     The probe now writes a behavioural source that follows each device's Vce and measures its
     node.
+
+Wake testbench ran the sequencer at twice its speed
+    The bridge into the sequencer had thresholds at 0.4 and 0.6 of vddd, so each seq_clk rise
+    passed through an unknown, and Icarus counted 0 to X and X to 1 as two edges. The bridge now
+    has one threshold at half of vddd, and the ``wake`` testbench prints the times of bias_en,
+    core_en and the reset release. At typ they are 29.1, 93.1 and 141.1 ns, 64 and 48 ns apart
+    as in the sequencer.
 
 Sequencer registers unknown after power-up
     The unit testbench held rst_n and enable low from time zero, so the asynchronous clear
