@@ -132,3 +132,125 @@ Second review
      - blocks density rows for some users
      - The clock port is specified at 50 +- 0.5% duty at the differential crossing
      - ``loop_dc`` at 49.5% duty (project row density_duty_limit)
+
+Review of the first circuit
+---------------------------
+
+The findings are numbered as in that review. Where a fix is not built yet, the row says so and the
+item is in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - x2's CM falls to the floor clamps while the tails start, and the comparator's track-side
+       clock device saturates (typ run stopped at 60.5 ns)
+     - blocks every loop and wake row away from typ
+     - Loads diode-connected by switches in reset, reset shorts x2_p to x2_n only. The CM loop on x2
+       referenced to vcm2 is not built yet
+     - ``loop_dc``, ``loop_sine``, ``psrr`` and ``wake`` run to their end; pending: x2_cm_loop
+   * - 17
+     - Loop testbenches released the reset before the bias lines and DAC tails settled
+     - blocks the loop rows at slow_cold
+     - Release at 110 ns, after the DAC tails are within 2% at typ, and counting 64 clocks later
+     - ``loop_dc``, ``loop_sine`` and ``psrr`` at every corner
+   * - 18
+     - The wake testbench's bridge ran the sequencer at twice its speed
+     - blocks wake_density and npn_vce
+     - One threshold in the bridge; the testbench prints the sequence times
+     - ``wake`` (bias_en, core_en and release at 29.1, 93.1 and 141.1 ns at typ)
+   * - 19
+     - ck_cmp's high level sits too close to x2 at slow_cold
+     - blocks the loop rows at slow_cold
+     - pending: ck_cmp high near VCC - 1.45 V is not built yet
+     - ``core_delay`` and ``wake`` at slow_cold
+   * - 20
+     - Undefined states before core_en in integrator2, the clock generator, the comparator and the
+       DAC
+     - blocks npn_vce
+     - pending: en_core in integrator2 and defined clock outputs are not built yet
+     - ``wake`` (npn_vce)
+   * - 21
+     - x1 rests on its low clamps when counting starts
+     - blocks density_half_fs
+     - Full-size load replica, trims held at the replica level in reset, CMFB tails 25 uA. The DAC
+       reference precharge is not built yet
+     - ``loop_dc`` with 4 samples at every corner; pending: int1_start_up, dac_start_up
+   * - 22
+     - Full scale is 8.7% high from a one-phase RZ window
+     - blocks wake_density
+     - pending: the window switched by both phases of ck_rz is not built yet
+     - ``loop_dc`` and ``wake``
+   * - 23
+     - Mismatch is three times its budget
+     - blocks density_half_fs
+     - pending: bias amplifier, bias core, DAC switches and integrator1 resistors are not resized
+       yet
+     - ``loop_dc`` with 4 samples at every corner
+   * - 24
+     - Supply ripple moves full scale through the bias amplifier's resistor tail
+     - blocks int1_psrr
+     - pending: the mirrored pmos tail is not built yet
+     - ``psrr`` at every corner
+   * - 25
+     - Bias start-up is slow and rings
+     - blocks bias_startup
+     - pending: precharged start node and nulling resistor are not built yet
+     - ``bias`` at every corner
+   * - 26
+     - Clock generator Vce over 1.5 V at 3.6 V
+     - blocks npn_vce
+     - pending: the level-shift resistor is not changed yet
+     - ``wake`` at 3.6 V (npn_vce)
+   * - 27
+     - Power-down current has no margin
+     - risks powerdown_current
+     - pending: ib pull-downs at every mirror and the switched pull-up are not built yet
+     - ``pd`` at fast_hot
+   * - 28
+     - The SNDR reading is 2.5 dB low
+     - costs margin on main_sine
+     - pending: see the design notes on short-record SNDR readings
+     - ``tests/test_measure.py``
+   * - 29
+     - The schematics are grids of devices joined by labels
+     - costs review and debug time
+     - pending: no cell is redrawn yet
+     - read at the next review
+   * - 30
+     - CI does not fit a 2-core machine
+     - blocks landing on a 2-core machine
+     - 10 ps step limit from a study (design notes), counting 64 clocks after the release
+     - CPU seconds recorded in the README from the CI run
+   * - 31
+     - The revised density budget did not add up
+     - blocks density_half_fs
+     - pending with finding 23
+     - ``loop_dc`` with 4 samples at every corner
+   * - 32
+     - integrator1 Vce at 1.5 FS
+     - blocks npn_vce
+     - Input CM VCC - 1.0 V and the x1 ceiling clamp were built with the first circuit
+     - ``wake`` at 3.6 V (npn_vce)
+   * - 33
+     - A clock under x2's floor clamp starves the comparator's tail
+     - blocks npn_vce
+     - pending with finding 19
+     - ``core_delay`` and ``wake`` at slow_cold
+   * - 34
+     - Wake cycles 0 to 8 load the references
+     - risks the reset release and wake_density
+     - integrator2's reset no longer draws from vcm2. Loads off before core_en and the DAC reference
+       precharge are not built yet
+     - ``wake`` at every corner
+   * - 35
+     - The CI budget was not backed by its measures
+     - blocks landing on a 2-core machine
+     - Every whole-loop deck prints its CPU time
+     - CPU seconds recorded in the README from the CI run
