@@ -172,7 +172,7 @@ Short-record SNDR reading
     loop in Python at -6 dBFS (bins 5 and 7, four random starting states and phases each, 16384
     clocks) and read each run both whole and as sixteen 1024-clock records. Summing the in-band
     bins outside the DC and signal bins, the mean of the short readings lay within 1.3 dB of the
-    whole-run reading, while the present reading lay 1.3 to 3.3 dB under it. A single 1024-clock
+    whole-run reading, while the present reading lay 1.2 to 3.3 dB under it. A single 1024-clock
     record, however, read up to 2.8 dB away from its own run's 16384-clock figure in either
     direction with the summed noise, so a test that holds one short record to 0.5 dB of the long
     one fails for some starting states. The reading is left as it is, which errs low, until the
