@@ -24,39 +24,40 @@ down between bursts and wakes it in a bounded time.
 
 ## Results
 
-Figures from one whole `signoff run signoff/dahl.toml` of this revision's circuits on
-2026-12-19, on the schematic (no block is drawn yet), at the corner named. No figure comes from
-the loop model, which is not built yet. Open items and their reasons are in `signoff/pending`.
+Figures from one whole `signoff run signoff/dahl.toml` of this revision's circuits, run by
+`.ci/run` on a clean clone on 2026-12-20, on the schematic (no block is drawn yet), at the corner
+named. No figure comes from the loop model, which is not built yet. Open items and their reasons
+are in `signoff/pending`.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| main_sine | >= 40 dB | not measured: the typ run stops at 60.5 ns | schematic | pending |
-| npn_vce | <= 1.5 V at 3.6 V | not measured: wake runs stop before core_en | schematic | pending |
-| wake_density | 0.72 to 0.78 | not measured: wake runs stop before core_en | schematic | pending |
-| density_half_fs | 0.72 to 0.78, 4 seeds a corner | typ 0.730 nominal; seeds 0.641 to 0.785; 5 of 12 seed runs stop | schematic | pending |
-| main_dc_negative | 0.22 to 0.28 | typ 0.270, fast_hot 0.266, slow_cold stops | schematic | pending |
-| power | <= 60 mW at typ | 40.0 mW | schematic | met |
-| int1_psrr | >= 40 dB | typ 36.8 dB; slow_cold and fast_hot stop | schematic | pending |
-| int1_dc_gain | >= 40 dB | 47.8 to 50.5 dB | schematic | met |
-| cmfb_phase_margin | >= 45 deg | 76.4 to 77.0 deg | schematic | met |
+| main_sine | >= 40 dB at typ | 55.7 dB | schematic | met |
+| npn_vce | <= 1.5 V at 3.6 V | not measured: every wake run stops at 265 to 300 ns; up to the stop 1.76 to 1.91 V | schematic | pending |
+| wake_density | 0.72 to 0.78 | not measured: every wake run stops after the counted window; bits up to the stop read 0.719 to 0.734 | schematic | pending |
+| density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.727 (samples 1, 2 and 4; sample 3 stops at 85 ns), slow_cold 0.719 to 0.762, fast_hot samples stop at 45 to 55 ns | schematic | pending |
+| main_dc_negative | 0.22 to 0.28 | typ 0.270, slow_cold 0.273, fast_hot stops at 50.5 ns | schematic | pending |
+| power | <= 60 mW at typ | 42.3 mW | schematic | met |
+| int1_psrr | >= 40 dB | typ 40.3 dB, slow_cold 41.3 dB, fast_hot stops at 86 ns | schematic | pending |
+| int1_dc_gain | >= 40 dB | 47.6 to 50.6 dB | schematic | met |
+| cmfb_phase_margin | >= 45 deg | 53.3 to 58.3 deg | schematic | met |
 | bias_phase_margin | >= 45 deg | 47.8 to 48.3 deg | schematic | met |
 | bias_startup | <= 60 ns | 53.2 to 61.7 ns (slow_cold over) | schematic | pending |
-| powerdown_current | <= 5 uA at fast_hot | 4.98 uA | schematic | met |
+| powerdown_current | <= 5 uA at fast_hot | 4.95 uA | schematic | met |
 | core_delay | <= 125 ps, extracted | 79.5 to 100.9 ps (schematic, window running) | schematic | met on the schematic; extraction pending with the drawn core |
-| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.730, fast_hot 0.734, slow_cold stops | schematic | pending |
+| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.730, slow_cold 0.727, fast_hot stops at 51 ns | schematic | pending |
 | model_sndr, model_density_match | 46 dB, 0.02 | no model yet | model | pending |
 | sequencer rows | 0 failures, 0 unknown, no violations, slack >= 0 | no bench or flow yet | logic | pending |
 
-Most whole-loop runs away from typ, and the wake runs at every corner, stop during start-up with
-"timestep too small" in the comparator or an input pair. The design notes trace the comparator
-stops to x2 falling far below its CM level while the tails start. These rows stay open until
-that is fixed; they are not counted as met.
+The runs that give no figure stop with "timestep too small": every fast_hot whole-loop run during
+start-up, one typ mismatch sample, and every wake run during its overload and clock stop. These
+rows stay open until each stop is traced to its circuit cause; they are not counted as met.
 
-In that run the nominal typ loop_dc deck took 853 s for 524 clocks on one thread (1.6 s a clock,
-with a 2 ps step limit and eight runs sharing the machine). The 39 runs added up to 14,395 s, and
-the spec check took 36 minutes on 8 cores. `.ci/run` on a clean clone with an empty HOME took
-2116 s (35 minutes) on 8 cores and ended in SIGNOFF OPEN. A 2-core machine would need about two
-hours for the same runs, at the 120-minute CI limit.
+The whole-loop testbenches run with a 10 ps step limit (see the design notes). In that run the
+typ loop_sine deck took 2534 s of CPU time for 1312 clocks (1.93 s a clock), and the nominal
+typ loop_dc deck 1338 s for 544 clocks (2.46 s a clock), with eight runs sharing the machine. The
+29 whole-loop runs added up to 29,751 s. `.ci/run` took 4185 s (70 minutes) on 8 cores and ended
+in SIGNOFF OPEN. A 2-core machine would need about four hours for the same runs, well over the
+120-minute CI limit, so CPU time per run must come down before CI can run on 2 cores.
 
 
 ## Pins
