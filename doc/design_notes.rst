@@ -137,6 +137,8 @@ Low output resistance of the first integrator's loads
 CMFB margin
     The first Miller-compensated CM loop had 21 deg of margin in ``int1_ac``. A lower input gm
     and a 2 kohm nulling resistor give 76 deg, and only 20% of the load is driven by the CMFB.
+    The start-up change to the load replica and the CMFB tails (see Loop) brought the margin to
+    53 to 58 deg at 15 to 16 MHz.
 
 Clamps that leak at 85 C
     Cross-coupled low-side clamps on x1 held overload Vce at 1.44 V but turned on 0.08 V below

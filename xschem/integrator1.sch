@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 340 1090 0 1 {name=l111 lab=cmfb_mirror}
 C {devices/lab_pin.sym} 300 1120 0 0 {name=l112 lab=x1_p}
 C {devices/lab_pin.sym} 340 1150 0 1 {name=l113 lab=cmfb_tail1}
 C {devices/lab_pin.sym} 340 1120 0 1 {name=l114 lab=gnd}
-T {low gm: CM loop 12 MHz} 380 1100 0 0 0.2 0.2 {}
+T {low gm: CM loop 15 MHz} 380 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 1120 0 0 {name=Mcmfb_reference1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 1090 0 1 {name=l115 lab=cmfb_out}
 C {devices/lab_pin.sym} 620 1120 0 0 {name=l116 lab=vcm1}
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 1620 1090 0 1 {name=l125 lab=cmfb_mirror}
 C {devices/lab_pin.sym} 1580 1120 0 0 {name=l126 lab=x1_n}
 C {devices/lab_pin.sym} 1620 1150 0 1 {name=l127 lab=cmfb_tail2}
 C {devices/lab_pin.sym} 1620 1120 0 1 {name=l128 lab=gnd}
-T {low gm: CM loop 12 MHz} 1660 1100 0 0 0.2 0.2 {}
+T {low gm: CM loop 15 MHz} 1660 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1120 0 0 {name=Mcmfb_reference2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1090 0 1 {name=l129 lab=cmfb_out}
 C {devices/lab_pin.sym} 1900 1120 0 0 {name=l130 lab=vcm1}
