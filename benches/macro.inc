@@ -26,8 +26,8 @@ rinput_p vin_p_src vin_p 50
 rinput_n vin_n_src vin_n 50
 
 * CONTROLS
-* Bias and core enabled as the supply comes up. The reset is released at 110 ns, once the bias
-* lines and the DAC tails are within 2% of their final values, and counting starts 64 clocks later.
+* Bias and core enabled as the supply comes up. The reset is released at 110 ns, after the DAC
+* tails come within 2% of their final current at typ (106 ns), and counting starts 64 clocks later.
 vbias_en bias_en 0 pwl(0 0 1n 0 11n {vddd})
 vcore_en core_en 0 pwl(0 0 1n 0 11n {vddd})
 vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 110n {vddd} 110.1n 0)
