@@ -33,10 +33,15 @@ Signal        Source                          Meaning when high
 ============  ==============================  =========================================
 en_bias       level_shifter from bias_en      bias core, start-up and CM references on
 en_core       level_shifter from core_en      bias lines to every tail on
-rst           level_shifter from int_reset    x1 and x2 tied to vcm1 and vcm2
+rst           level_shifter from int_reset    integrators reset (see below)
 ============  ==============================  =========================================
 
 Each signal also has its complement (``en_bias_b``, ``en_core_b``, ``rst_b``).
+
+In reset, integrator1 ties x1_p and x1_n to vcm1 and holds its CMFB trims at the gate level of
+its load replica. Integrator2 shorts x2_p to x2_n and diode-connects its loads, so its CM is set
+by its own tail current and draws nothing from vcm2. x2 sits near vcm2 only because the loads are
+sized for it, since the CM loop on x2 is not built yet.
 
 Cells
 -----
@@ -75,7 +80,7 @@ Net                    Level at VCC                        Note
 =====================  ==================================  ======================================
 vin_p, vin_n           CM VCC - 1.0 V                      0.4 V differential peak at full scale
 x1_p, x1_n             CM VCC - 0.95 V (vcm1)              clamped at or below VCC - 0.75 V
-x2_p, x2_n             CM VCC - 0.9 V (vcm2)
+x2_p, x2_n             CM VCC - 0.9 V                      set by integrator2's loads
 clk_p, clk_n           CM VCC - 0.5 V                      0.5 V peak-to-peak a side
 DAC data               VCC - 1.1 V / VCC - 1.4 V
 DAC dump               VCC - 0.8 V / VCC - 1.4 V           centred on the data-high level
