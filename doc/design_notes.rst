@@ -115,12 +115,13 @@ Step limit of the whole-loop testbenches
     fast_hot ``loop_dc`` run stopped between 45 and 55 ns with "timestep too small" in the bias
     core's Q1, the clock generator or integrator1. Repeated to 70 ns, the nominal fast_hot run
     (vin_fs -0.5) stopped at 50.5 ns with 5 ps and 10 ps, also with the earlier integrator1, and
-    ran through with 2 ps. The stops are a start-up fault of the circuit at fast_hot, which the
-    2 ps step happened to carry through. The wake runs at every corner also stopped, between
-    265 and 300 ns (the 1.5 FS overload and the clock stop), in an integrator's input pair; we
-    have not rerun them at 2 ps with the present integrator1. A 2 ps limit would take about 1.5
-    times the CPU time of the whole run, which does not fit CI, so the 10 ps limit stays and
-    these stops are open items to trace to their circuit cause.
+    ran through with 2 ps. A trace of that deck to the stop shows the bias core's nodes steady
+    at their levels while the bias lines are still rising, so Q1 is only where Newton failed;
+    the node that leaves its range has not been found yet. The wake runs at every corner also
+    stopped, between 265 and 300 ns (the 1.5 FS overload and the clock stop), in an integrator's
+    input pair; we have not rerun them at 2 ps with the present integrator1. A 2 ps limit would
+    take about 1.5 times the CPU time of the whole run, which does not fit CI, so the 10 ps
+    limit stays and these stops are open items to trace to their circuit cause.
 
 Flip-flop data later than the window
     In ``core_delay`` the DAC window first opened 10 ps before the data had settled, and ck_ff
