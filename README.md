@@ -102,7 +102,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 line of `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures, each of
 them listed in `signoff/pending` with its figure and reason. The locked limits are in
 `signoff/dahl.limits.toml`, an unchanged copy of the specification's limits, and the project's
-configuration is `signoff/dahl.toml`.
+configuration is `signoff/dahl.toml`. `signoff/core.limits.toml` holds the locked limits of the
+drawn core; no configuration includes it until the core is drawn.
 
 ## Layout of the project
 
