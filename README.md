@@ -54,8 +54,8 @@ rows stay open until each stop is traced to its circuit cause; they are not coun
 
 The whole-loop testbenches run with a 10 ps step limit (see the design notes). In that run the
 typ loop_sine deck took 2703 s of CPU time for 1312 clocks (2.06 s a clock), and the nominal
-typ loop_dc deck 1405 s for 544 clocks (2.58 s a clock), with eight runs sharing the machine. The
-29 whole-loop runs added up to 30,516 s. `.ci/run` took 4021 s (67 minutes) on 8 cores and ended
+typ loop_dc deck 952 s for 544 clocks (1.75 s a clock), with eight runs sharing the machine. The
+29 whole-loop runs added up to 28,757 s. `.ci/run` took 4021 s (67 minutes) on 8 cores and ended
 in SIGNOFF OPEN; an earlier clean-clone run of the same circuits took 4185 s with the same
 figures. A 2-core machine would need about four hours for the same runs, well over the
 120-minute CI limit, so CPU time per run must come down before CI can run on 2 cores.
