@@ -118,10 +118,12 @@ Step limit of the whole-loop testbenches
     ran through with 2 ps. A trace of that deck to the stop shows the bias core's nodes steady
     at their levels while the bias lines are still rising, so Q1 is only where Newton failed;
     the node that leaves its range has not been found yet. The wake runs at every corner also
-    stopped, between 265 and 300 ns (the 1.5 FS overload and the clock stop), in an integrator's
-    input pair; we have not rerun them at 2 ps with the present integrator1. A 2 ps limit would
-    take about 1.5 times the CPU time, some 105 minutes of the 120 that CI has on 8 cores, so the
-    10 ps limit stays and these stops are open items to trace to their circuit cause.
+    stopped, between 265 and 300 ns, in an integrator's input pair. Their bitstreams read all
+    ones from 256 ns, so each stop falls inside the 1.5 FS overload with the loop saturated,
+    before the clock stop; the node that leaves its range has not been found. We have not rerun
+    them at 2 ps with the present integrator1. A 2 ps limit would take about 1.5 times the CPU
+    time, some 105 minutes of the 120 that CI has on 8 cores, so the 10 ps limit stays and these
+    stops are open items to trace to their circuit cause.
 
 Flip-flop data later than the window
     In ``core_delay`` the DAC window first opened 10 ps before the data had settled, and ck_ff

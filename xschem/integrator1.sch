@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1300 810 0 1 {name=l95 lab=load_bias}
 C {devices/lab_pin.sym} 1260 840 0 0 {name=l96 lab=ib}
 C {devices/lab_pin.sym} 1300 870 0 1 {name=l97 lab=load_bias_sink}
 C {devices/lab_pin.sym} 1300 840 0 1 {name=l98 lab=gnd}
-T {0.75 mA: a load's share at the tie} 1340 820 0 0 0.2 0.2 {}
+T {0.78 mA: a load's share at the tie} 1340 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 840 0 0 {name=Rload_bias_sink w=2e-6 l=4.02e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 810 0 0 {name=l99 lab=load_bias_sink}
 C {devices/lab_pin.sym} 1600 870 0 0 {name=l100 lab=gnd}
