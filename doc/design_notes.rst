@@ -25,6 +25,98 @@ time constant is k2/k1 Ts = ((a + b)/2 + 1) Ts, which is 1.5 Ts (750 ps) for the
 [Ts/4, 3Ts/4]. The zero is the sum of tau_z1 = 2 Rz1 C1 and tau_z2 = 2 Rz2 C2, and excess delay
 in the gm stages adds to the sum that the loop needs.
 
+Bias cell
+---------
+
+The bias cell is a current-mode bandgap. Six Nx=1 npn diodes at node a face 48 Nx=1 diodes at
+node c8, so R1 carries Delta-Vbe = VT ln 8 (54 mV, 10 uA at typ) and R2 and R3 add Vbe/R to each
+branch. The sources M1 and M2 feed a and b, and the amplifier holds a equal to b, which gives
+each branch about 40 uA of PTAT plus Vbe/R current. Three copies of the branch source (MZ1 to
+MZ3) make I_Z, and ten Nx=6 copies of the unit side make the 100 uA PTAT reference on vgl.
+
+The amplifier is a pmos pair (M3, M4) on a degenerated nmos mirror (M6, M7). Its tail MT is a
+copy of the branch source on vgz, so the amplifier current follows the core and not VCC. The
+output stage M8 drives the diode M9, and vgz sets every source in the cell. M8 and R8 are a
+scaled copy of one mirror half, so x sits at n1 at every corner and the amplifier has no
+systematic offset. The wells of the pair are tied to the tail node. With the wells at VCC, the
+drain-to-well capacitance of M4 put supply ripple straight on x (3.5 mV at x for 50 mV at
+10 MHz). C1 at x sets the dominant pole, and RZ places a zero near 34 MHz.
+
+We start the cell without overshoot by lifting x to its operating level and letting the loop
+finish. The start node alive is held low in power-down. After en_bias, and until the PTAT line
+draws current through M12, M14 feeds M55, a copy of M8 and R8, and the follower M58 lifts x to
+the level of M55. M58 can only source current, so a kick level below the operating point never
+holds the loop back. The kick ends when M12 pulls alive high. A core with no current has no PTAT
+line, so alive stays low and the kick stays on.
+
+The ib lines mirror vgl through cascodes on vcasc, which stays at VCC until en_core, and each
+line is pulled to ground by en_core_b at its output. The iz_dac cascode gate vcasz is made from
+en_bias on, so I_Z flows as soon as the core runs and the DAC reference can be precharged before
+core_en. With en_bias low, every source in the cell has its gate at VCC and x, nr, nc and alive
+are held at ground, so no path is left from VCC to ground.
+
+Results
+~~~~~~~
+
+Figures from ``signoff sim signoff/dahl.toml bias`` on the schematic, nominal (no mismatch).
+settle_ns is the later of the enable and supply-ramp cases. iz_ripple_pct is the movement of I_Z
+for 50 mV of 10 MHz on VCC, from an ac run.
+
+==================  =========  =========  =========
+Figure              typ        slow_cold  fast_hot
+==================  =========  =========  =========
+settle_ns           37.5       42.1       40.9
+pm_deg              73.4       83.1       68.3
+unity gain, MHz     15.1       17.3       13.4
+DC loop gain, dB    39.1       43.4       27.9
+ib_ua               100.8      70.8       134.6
+iz_ua               102.0      93.9       109.8
+iz_ripple_pct       0.19       0.36       0.16
+vcm1 drop, V        0.946      0.957      0.933
+vcm2 drop, V        0.901      0.910      0.891
+cell current, mA    1.41       1.16       1.69
+power-down, nA      28.8       20.6       44.2
+==================  =========  =========  =========
+
+The ripple figure misses its 0.1% aim. At 10 MHz the loop gain is only a few dB, so the loop
+does little against what still reaches a and b. The DC loop gain is lowest at fast_hot, where
+the pair has the least drain-source headroom (about 0.37 V on M3).
+
+Mismatch
+~~~~~~~~
+
+Every matched device is its own instance (no m>1 copies and one Nx per npn instance), because the
+kit gives each instance one draw. We sized the cell on 40 seeds of its operating point at typ,
+switching the mismatch of one group on at a time. On a slightly earlier sizing with the same core
+and pair, the I_Z sigma split as below. The final cell gives 1.02% sigma on 40 seeds of the
+operating point alone.
+
+=====================================  ===============
+Group                                  I_Z sigma
+=====================================  ===============
+npn core, 6 against 48 units           0.68%
+amplifier pair M3, M4                  0.45%
+nmos mirror M6, M7 with R6, R7         0.44%
+branch sources M1, M2 with RS1, RS2    0.29%
+R1 to R3                               0.12%
+I_Z sources MZ1 to MZ3                 0.10%
+=====================================  ===============
+
+The ``bias`` testbench draws its samples over the whole deck, so its seeds give other draws than
+the operating-point runs. It reads higher, and over the 1.2% budget:
+
+==============================  ==========  ==========  ==================
+Run at typ                      I_Z sigma   ib sigma    settle_ns
+==============================  ==========  ==========  ==================
+``bias``, 8 samples             1.43%       9.9%        36.0 to 40.7
+``bias``, 24 samples            1.28%       9.1%        36.0 to 52.8
+operating point, 40 seeds       1.02%       7.4%        not run
+==============================  ==========  ==========  ==================
+
+The PTAT lines spread far more than I_Z, because each line copies the unit side's Vbe with ten
+Nx=6 instances, and every instance adds its own 10% area draw. Eight samples of the first
+circuit, with two Nx=10 copies, gave about 19%.
+
 Failures
 --------
 
@@ -158,10 +250,51 @@ Bias and control
 Brokaw core replaced
     The first Brokaw-type core latched into saturation at start-up, needed nodesets to converge
     and took 148 ns to settle. It is replaced by a current-mode bandgap: an amplifier forces
-    equal voltages on a 1:8 pair of npn diodes, each node with a resistor to ground. The
-    amplifier's tail is fed by a resistor, so the amplifier is live from en_bias and the core has
-    no zero-current state. The PTAT line copies use Nx=10 devices, because Nx=1 copies ran away
-    thermally during Newton steps.
+    equal voltages on a 1:8 pair of npn diodes, each node with a resistor to ground. Its first
+    version fed the amplifier's tail from VCC through a resistor, which the revision below
+    replaced. The PTAT line copies use Nx=5 or more, because Nx=1 copies ran away thermally
+    during Newton steps.
+
+Bias loop too slow with large devices
+    Sized for matching alone (branch sources 10u/2u, pair 80u/2u, M8 four times the mirror
+    half), the loop had 1 deg of margin at 17 MHz, because the gates on vgz and the amplifier's
+    own nodes put poles near 25 MHz. Only the matched sources stay at 5u/1u, with longer
+    resistors for their matching. The tail, M9 and M52 are small, M8 is 12u/1u, and the pair is
+    40u/2u. The margin is now 68 deg or more at every corner.
+
+Nulling zero below the unity-gain frequency
+    C1 of 0.6 pF with a 31 kohm RZ gave 71 deg of margin at 12.5 MHz, but the zero sat below the
+    crossover and left a slow doublet, and the lines took 144 ns to settle. A smaller C1 with the
+    zero near 24 MHz flattened the loop gain above the zero, so the gain margin fell to about
+    6 dB and the core rang at 65 MHz. RZ is now 7.8 kohm with C1 at 0.6 pF.
+
+Start-up sensed on vgz locked in a resistor-only state
+    With the kick ended by a copy of the branch current, the core settled with both npn sides
+    off, a = b = 0.28 V and 12 uA in each branch through R2 and R3. The kick now ends on the PTAT
+    line (M12 on vgl), which carries no current in that state.
+
+Kick into x overshot
+    A pmos from VCC into x drove x to 2.3 V before vgz moved, so the lines rose to 150% to 300%
+    and the amplifier, whose mirror node then met its tail node, took 30 ns to recover. A kick
+    from two diodes below VCC was too low at slow_cold. An nmos switch from an M8 replica pulled x
+    down as well as up, and at slow_cold it held the core at about 71 uA of I_Z with alive under
+    0.7 V.
+    The follower M58 from an M8 replica lifts x to its level and never pulls it down.
+
+x precharged in power-down drew current
+    With x held near 1.4 V in power-down, M4 conducted from x into the tail node and M3 fed the
+    nmos mirror, for 3.2 uA with en_bias low. x is held at ground in power-down, and the kick
+    lifts it once en_bias is high.
+
+Start node followed the supply ramp
+    With a 0.3u/50u pull-down on alive, the 20 ns VCC ramp coupled alive up to 2 V, which ended
+    the kick before the core ran and gave 65 to 90 ns of settling after the ramp. The pull-down
+    is 0.6u/30u and the PTAT sense M12 is 4u/0.5u.
+
+I_Z moved with the supply
+    I_Z moved by 0.15% for 50 mV at DC, because MZ1 to MZ3 had 0.31 V across them under the
+    cascode. M39 is now 40u wide, and the DC figure is 0.03%. At 10 MHz most of the ripple came
+    through the pair's wells (see above).
 
 Level shifter current without vddd
     With vddd absent, a plain weak pull on each latch node left both nodes high, and the output
