@@ -217,10 +217,85 @@ Step limit of the whole-loop testbenches
     time, some 105 minutes of the 120 that CI has on 8 cores, so the 10 ps limit stays and these
     stops are open items to trace to their circuit cause.
 
+    One nominal typ ``loop_dc`` run was repeated with 20 ps and 50 ps limits on the present
+    circuit (before the bias cell's rework). 10, 20 and 50 ps gave the same count (density
+    0.7266) in 664, 494 and 463 s of CPU time, the 10 ps run with more runs sharing the machine.
+    No 2 ps run of this circuit was made, so the limit stays at 10 ps until the study is repeated
+    against 2 ps on the final circuit.
+
+Start-up stops at fast_hot
+    Every fast_hot whole-loop run stopped near 50 ns with "timestep too small", always within
+    10 ps of a rising clock edge, and the device that ngspice names moves with any small change
+    of the deck (bias core, integrator1 or integrator2 input pair); a trace with a backward-Euler
+    integrator ran past the stop. The circuit cause found in the trace is x1 sagging during the
+    start: the reset tied x1 to vcm1, so the CMFB saw no error and the weak vcm1 was dragged down
+    with x1, to VCC - 1.54 V by 56 ns, while the tails and the DAC's common-mode current rose
+    faster than the load replica. The input pair then ran with 0.1 to 0.4 V across it and its
+    collector junction forward biased. integrator1 now ties x1 to vcm1 only while core_en is
+    low and shorts x1_p to x1_n in reset, so the CMFB regulates x1 against vcm1 through the
+    reset. x1 still sags to VCC - 1.2 V at fast_hot while the lines ramp, because the replica
+    follows the PTAT line and the DAC's share follows I_Z, so the stop is not cleared yet.
+
+Wake runs stop in the clock stop
+    The typ wake run at 3.6 V stopped at 299.7 ns, inside the 20 ns clock stop. With the clock
+    held, the DAC window stays open and its full current integrates onto x1: x1_n rose to
+    VCC - 0.39 V, past the ceiling that the x1 clamp should hold at VCC - 0.8 V, and x2 went to
+    its floor clamp on one side. integrator2's Qin_n1 then had its base 0.89 V above its
+    collector. The trace shows integrator1's ceiling clamp chain near VCC (its follower node at
+    VCC - 0.02 V), so the clamp never conducts; its replica current is too small to set the
+    levels. The clamp bias must be fixed before npn_vce and wake_density can be read.
+
 Flip-flop data later than the window
     In ``core_delay`` the DAC window first opened 10 ps before the data had settled, and ck_ff
     came 19 ps after ck_cmp, before the comparator had resolved. A two-stage replica now makes
     ck_ff about 30 ps after ck_cmp, and ck_rz passes a replica slave stage and a margin stage.
+
+Clock and flip-flop levels at -40 C
+    A ``core_delay`` copy that prints every node's level and every npn's Vce, with PTAT bench
+    currents in place of the bias lines, gave ck_cmp high at VCC - 1.29 V (slow_cold), 1.32 V
+    (typ) and 1.33 V (fast_hot), and steady-state Vce up to 1.55 V at -40 C in the stages whose
+    bases take ck_cmp (clock generator Q15/Q16, flip-flop Q1/Q2), and up to 1.46 V in the f
+    stages at typ and fast_hot. Lowering ck_cmp pushes every stage below it down, and with ck_rz
+    held at VCC the chain of five pairs and a follower had no room left: the u and output stages
+    rose to 1.6 V. With ck_rz moved 0.5 V below VCC instead, the present DAC's one-phase window
+    no longer opened as designed (``core_delay`` read 300 ps).
+
+    The clock generator's ck_rz chain now takes its first pair's bases from the receiver's
+    collectors (a_p, a_n), a Vbe above ck_cmp, so the chain keeps its old levels and ck_rz its
+    levels at VCC, while a longer common resistor puts ck_cmp high at VCC - 1.46 V (slow_cold),
+    1.53 V (fast_hot). The ck_cmp followers' collector node is lower and the receiver's swing
+    smaller, for the followers' Vce. In the flip-flop the ck_ff followers are removed, so the
+    clock pairs hang one Vbe higher and keep about 1 V of tail at 3.0 V, and its replica stages
+    are lowered for their Vce. Every clock, comparator and flip-flop device is then at 1.45 V or
+    less in steady state at all three corners, the comparator's track-side device has 0.54 V at
+    -40 C, and ``core_delay`` reads 86.5, 98.7 and 75.0 ps at typ, slow_cold and fast_hot with
+    6.8, 10.5 and 3.9 ps of window margin (16 ps before at slow_cold). ck_rz opens 62 to 85 ps
+    after ck_cmp, 3 ps earlier than before. The present DAC's half-cell devices read 1.52 V at
+    -40 C in the same run. The comparator's tail keeps 0.53 V at 3.0 V, -40 C at the clock
+    crossing and 0.65 V between crossings.
+
+Both-phase DAC window, first attempt
+    A DAC with a CML driver on both phases of ck_rz setting the dump bases, a data buffer that
+    shares the driver's load node, two instances per switch and tails switched by their
+    cascodes from en_core was built and run on its own testbench (constant ones, clock generator
+    and bias cell in place). The window read 234.8 ps at slow_cold, 251.1 ps at typ and 255.2 ps
+    at fast_hot against 250 ps within 1%, the tails took 25.5 to 27.5 ns after core_en to come
+    within 2%, the DAC drew about 4 mA instead of 0.8 mA, and ``core_delay`` read 125.6 ps at
+    slow_cold. The spread comes from the data node dipping by about 0.1 V as the half-cell
+    emitters fall at the opening, by an amount that changes with corner. Two smaller faults were
+    found on the way: the kit's hv nmos at L = 2 um passes about 0.07 uA per um of width out of
+    its gate, which moved a tail mirror's ratio by 1.6 times, and cascode gates switched from the
+    I_Z line took charge from the reference and delayed the tails by 60 ns. The DAC is not
+    changed yet.
+
+Second integrator's CM loop, first attempt
+    A CM loop on x2 was built like integrator1's, with trims beside a replica-biased load, the
+    trims tied to the diode-connected loads in reset. Its loop gain crossed at 23.6 to 25.5 MHz
+    with 58 to 60 deg of margin. At the reset release the switches' charge moved the load and
+    trim gates by 20 to 60 mV, x2's CM fell onto the floor clamps within 8 ns and needed about
+    40 ns to return (0.50 V of error at typ, 0.66 V at slow_cold), and integrator1's DC gain fell
+    from 48.9 to 43.9 dB with the new loads. A CM loop left running in reset had only 2.2 MHz of
+    unity gain against the diode-connected loads. integrator2 keeps its self-biased loads for now.
 
 Integrators
 ~~~~~~~~~~~
@@ -317,15 +392,14 @@ Wake testbench ran the sequencer at twice its speed
     as in the sequencer.
 
 Short-record SNDR reading
-    The SNDR reading scales the mean noise bin to the whole band. We ran an ideal second-order
-    loop in Python at -6 dBFS (bins 5 and 7, four random starting states and phases each, 16384
-    clocks) and read each run both whole and as sixteen 1024-clock records. Summing the in-band
-    bins outside the DC and signal bins, the mean of the short readings lay within 1.3 dB of the
-    whole-run reading, while the present reading lay 1.2 to 3.3 dB under it. A single 1024-clock
-    record, however, read up to 2.8 dB away from its own run's 16384-clock figure in either
-    direction with the summed noise, so a test that holds one short record to 0.5 dB of the long
-    one fails for some starting states. The reading is left as it is, which errs low, until the
-    test is settled.
+    The SNDR reading scaled the mean noise bin to the whole band, and shaped noise is lowest in
+    the DC and signal bins that the mean leaves out, so a 1024-clock record read about 2.5 dB
+    low. The reading now sums the in-band bins outside the DC and signal bins. For an ideal
+    second-order loop at -6 dBFS (bin 5 of 1024, from clock 64), the 16384-clock record reads
+    54.1 dB and the first 1024-clock record 56.7 dB. Twelve consecutive 1024-clock records of
+    the same run read 51.6 to 58.9 dB, because a short record has only eight noise bins in band.
+    The test that holds one short record to 0.5 dB of the long one therefore fails and is kept
+    as an expected failure (tests/test_measure.py), listed in signoff/pending.
 
 Sequencer registers unknown after power-up
     The unit testbench held rst_n and enable low from time zero, so the asynchronous clear

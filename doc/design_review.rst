@@ -168,7 +168,8 @@ item is in ``signoff/pending``.
    * - 19
      - ck_cmp's high level sits too close to x2 at slow_cold
      - blocks the loop rows at slow_cold
-     - pending: ck_cmp high near VCC - 1.45 V is not built yet
+     - ck_cmp high at VCC - 1.46 V (slow_cold) to 1.53 V (fast_hot), the ck_rz chain fed from the
+       receiver's collectors; track-side device 0.54 V at -40 C (design notes)
      - ``core_delay`` and ``wake`` at slow_cold
    * - 20
      - Undefined states before core_en in integrator2, the clock generator, the comparator and the
@@ -179,8 +180,10 @@ item is in ``signoff/pending``.
    * - 21
      - x1 rests on its low clamps when counting starts
      - blocks density_half_fs
-     - Full-size load replica, trims held at the replica level in reset, CMFB tails 25 uA. The DAC
-       reference precharge is not built yet
+     - Full-size load replica, CMFB tails 25 uA, the reset shorts x1_p to x1_n and the ties to vcm1
+       hold only while core_en is low, so the CMFB regulates through the reset. The I_Z line flows
+       from bias_en, so the DAC reference charges before core_en. Pending: x1 still sags at
+       fast_hot while the lines ramp
      - ``loop_dc`` with 4 samples at every corner; pending: int1_start_up, dac_start_up
    * - 22
      - Full scale is 8.7% high from a one-phase RZ window
@@ -209,7 +212,8 @@ item is in ``signoff/pending``.
    * - 26
      - Clock generator Vce over 1.5 V at 3.6 V
      - blocks npn_vce
-     - pending: the level-shift resistor is not changed yet
+     - Clock and flip-flop levels replanned, every device at 1.45 V or less in steady state at all
+       three corners on a core testbench; the wake run at 3.6 V is not rerun yet
      - ``wake`` at 3.6 V (npn_vce)
    * - 27
      - Power-down current has no margin
@@ -220,7 +224,8 @@ item is in ``signoff/pending``.
    * - 28
      - The SNDR reading is 2.5 dB low
      - costs margin on main_sine
-     - pending: see the design notes on short-record SNDR readings
+     - The reading sums the in-band bins outside the DC and signal bins. The 0.5 dB short-record
+       test fails (2.6 dB) and is an expected failure, pending as sndr_short_record
      - ``tests/test_measure.py``
    * - 29
      - The schematics are grids of devices joined by labels
@@ -230,7 +235,8 @@ item is in ``signoff/pending``.
    * - 30
      - CI does not fit a 2-core machine
      - blocks landing on a 2-core machine
-     - 10 ps step limit from a study (design notes), counting 64 clocks after the release
+     - 10 ps step limit from a study (design notes), the sequencer's order in 60 ns with the reset
+       released at 71 ns and counting 64 clocks later
      - CPU seconds recorded in the README from the CI run
    * - 31
      - The revised density budget did not add up
@@ -245,7 +251,8 @@ item is in ``signoff/pending``.
    * - 33
      - A clock under x2's floor clamp starves the comparator's tail
      - blocks npn_vce
-     - pending with finding 19
+     - ck_cmp high at VCC - 1.46 V at slow_cold leaves the comparator's tail 0.53 V at 3.0 V at
+       the clock crossing and 0.65 V between crossings (design notes)
      - ``core_delay`` and ``wake`` at slow_cold
    * - 34
      - Wake cycles 0 to 8 load the references
