@@ -16,7 +16,7 @@ binput_p vin_p_src 0 v = ({vdd} - 1.0 + 0.5 * {full_scale * amplitude_fs} * sin(
 binput_n vin_n_src 0 v = ({vdd} - 1.0 - 0.5 * {full_scale * amplitude_fs} * sin(2 * pi * {tone_hz} * time)) * v(ramp)
 
 .control
-tran 10p 616n 0 10p
+tran 10p 656n 0 10p
 let clk = v(clk_p) - v(clk_n)
 let dout = v(dout_p) - v(dout_n)
 set wr_singlescale

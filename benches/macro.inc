@@ -26,11 +26,11 @@ rinput_p vin_p_src vin_p 50
 rinput_n vin_n_src vin_n 50
 
 * CONTROLS
-* The sequencer's order in a shorter time: bias with the supply, core 40 ns later, once the bias
-* lines have settled, and the reset released 60 ns after the supply. Counting starts 64 clocks later.
+* Bias and core enabled as the supply comes up. The reset is released at 110 ns, after the DAC
+* tails come within 2% of their final current at typ (106 ns), and counting starts 64 clocks later.
 vbias_en bias_en 0 pwl(0 0 1n 0 11n {vddd})
-vcore_en core_en 0 pwl(0 0 51n 0 51.1n {vddd})
-vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 71n {vddd} 71.1n 0)
+vcore_en core_en 0 pwl(0 0 1n 0 11n {vddd})
+vreset int_reset 0 pwl(0 0 1n 0 11n {vddd} 110n {vddd} 110.1n 0)
 
 * MACRO
 xdut vcc vddd 0 vin_p vin_n clk_p clk_n dout_p dout_n bias_en core_en int_reset dahl

@@ -14,7 +14,7 @@ binput_p vin_p_src 0 v = ({vdd} - 1.0 + 0.25 * {full_scale}) * v(ramp)
 binput_n vin_n_src 0 v = ({vdd} - 1.0 - 0.25 * {full_scale}) * v(ramp)
 
 .control
-tran 10p 304n 0 10p
+tran 10p 344n 0 10p
 let clk = v(clk_p) - v(clk_n)
 let dout = v(dout_p) - v(dout_n)
 set wr_singlescale

@@ -400,15 +400,21 @@ C {devices/capa.sym} 640 2520 0 0 {name=Cwire_emitter_n m=1 value=15f}
 C {devices/lab_pin.sym} 640 2490 0 0 {name=l245 lab=emitter_n}
 C {devices/lab_pin.sym} 640 2550 0 0 {name=l246 lab=gnd}
 T {wire load est.} 700 2500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 2520 0 0 {name=Mcmfb_tie l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1940 2550 0 1 {name=l257 lab=cmfb_out}
+C {devices/lab_pin.sym} 1900 2520 0 0 {name=l258 lab=rst_b}
+C {devices/lab_pin.sym} 1940 2490 0 1 {name=l259 lab=load_bias}
+C {devices/lab_pin.sym} 1940 2520 0 1 {name=l260 lab=vcc}
+T {trims held at the replica level in reset} 1980 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 2520 0 0 {name=Mreset_p l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 2550 0 1 {name=l261 lab=x1_p}
-C {devices/lab_pin.sym} 2220 2520 0 0 {name=l262 lab=en_core}
+C {devices/lab_pin.sym} 2220 2520 0 0 {name=l262 lab=rst_b}
 C {devices/lab_pin.sym} 2260 2490 0 1 {name=l263 lab=vcm1}
 C {devices/lab_pin.sym} 2260 2520 0 1 {name=l264 lab=vcc}
-T {holds x1 until core_en} 2300 2500 0 0 0.2 0.2 {}
+T {small: settles in reset} 2300 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2800 0 0 {name=Mreset_n l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2830 0 1 {name=l265 lab=x1_n}
-C {devices/lab_pin.sym} -20 2800 0 0 {name=l266 lab=en_core}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l266 lab=rst_b}
 C {devices/lab_pin.sym} 20 2770 0 1 {name=l267 lab=vcm1}
 C {devices/lab_pin.sym} 20 2800 0 1 {name=l268 lab=vcc}
-T {holds x1 until core_en} 60 2780 0 0 0.2 0.2 {}
+T {small: settles in reset} 60 2780 0 0 0.2 0.2 {}
