@@ -224,17 +224,29 @@ Step limit of the whole-loop testbenches
     against 2 ps on the final circuit.
 
 Start-up stops at fast_hot
-    Every fast_hot whole-loop run stopped near 50 ns with "timestep too small", always within
-    10 ps of a rising clock edge, and the device that ngspice names moves with any small change
-    of the deck (bias core, integrator1 or integrator2 input pair); a trace with a backward-Euler
-    integrator ran past the stop. The circuit cause found in the trace is x1 sagging during the
-    start: the reset tied x1 to vcm1, so the CMFB saw no error and the weak vcm1 was dragged down
-    with x1, to VCC - 1.54 V by 56 ns, while the tails and the DAC's common-mode current rose
-    faster than the load replica. The input pair then ran with 0.1 to 0.4 V across it and its
-    collector junction forward biased. integrator1 now ties x1 to vcm1 only while core_en is
-    low and shorts x1_p to x1_n in reset, so the CMFB regulates x1 against vcm1 through the
-    reset. x1 still sags to VCC - 1.2 V at fast_hot while the lines ramp, because the replica
-    follows the PTAT line and the DAC's share follows I_Z, so the stop is not cleared yet.
+    Every fast_hot whole-loop run stopped between 30 and 80 ns with "timestep too small", always
+    within 10 ps of a rising clock edge. The device that ngspice names is the first one in the
+    netlist that has not converged, so it moves with any small change of the deck (bias core,
+    integrator1 or integrator2 input pair) and does not point at the cause. A trace with a
+    backward-Euler integrator ran past the stop, as did a 2 ps step limit. One circuit cause found
+    in the trace is x1 sagging during the start: the reset ties x1 to vcm1, so the CMFB sees no
+    error, and the weak vcm1 was dragged down with x1 to VCC - 1.54 V by 56 ns while the tails
+    and the DAC's common-mode current rose faster than the load replica. The input pair then ran
+    with 0.1 to 0.4 V across it and its collector junction forward biased.
+
+    We tried shorting x1_p to x1_n in reset, holding the ties to vcm1 only while core_en is low,
+    and letting the CMFB regulate through the reset. The trims then start from off, and the CMFB
+    slews their gates at about 6 mV/ns, so at typ x1's CM was still 470 mV under vcm1 at 90 ns and
+    285 mV under it at 220 ns. The ties and the trims' hold at the replica level in reset are back.
+    The lasting fix is a load replica that carries the DAC's share from I_Z.
+
+Loop testbenches in the sequencer's order
+    We moved core_en 40 ns after bias_en and the reset release to 71 ns, to count from 103 ns and
+    save 15% of each run. With the bias cell's I_Z line now live from bias_en, the present DAC,
+    whose tails have no switch of their own, drew its 0.8 mA from x1 before core_en, through the
+    reset ties from vcm1, and pulled vcm1 0.1 V down; x1 then started 0.24 V under vcm1 at the
+    release. The testbenches keep core_en with bias_en and the release at 110 ns until the DAC's
+    tails are switched by core_en.
 
 Wake runs stop in the clock stop
     The typ wake run at 3.6 V stopped at 299.7 ns, inside the 20 ns clock stop. With the clock

@@ -180,10 +180,9 @@ item is in ``signoff/pending``.
    * - 21
      - x1 rests on its low clamps when counting starts
      - blocks density_half_fs
-     - Full-size load replica, CMFB tails 25 uA, the reset shorts x1_p to x1_n and the ties to vcm1
-       hold only while core_en is low, so the CMFB regulates through the reset. The I_Z line flows
-       from bias_en, so the DAC reference charges before core_en. Pending: x1 still sags at
-       fast_hot while the lines ramp
+     - Full-size load replica, trims held at the replica level in reset, CMFB tails 25 uA. A CMFB
+       left free in reset was tried and slewed for over 150 ns (design notes). Pending: a replica
+       that carries the DAC's share from I_Z
      - ``loop_dc`` with 4 samples at every corner; pending: int1_start_up, dac_start_up
    * - 22
      - Full scale is 8.7% high from a one-phase RZ window
@@ -235,8 +234,8 @@ item is in ``signoff/pending``.
    * - 30
      - CI does not fit a 2-core machine
      - blocks landing on a 2-core machine
-     - 10 ps step limit from a study (design notes), the sequencer's order in 60 ns with the reset
-       released at 71 ns and counting 64 clocks later
+     - 10 ps step limit from a study (design notes), counting 64 clocks after the release. The
+       sequencer's order with a release at 71 ns waits for the DAC's switched tails (design notes)
      - CPU seconds recorded in the README from the CI run
    * - 31
      - The revised density budget did not add up

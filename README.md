@@ -97,6 +97,32 @@ The tests build everything from source and run the project's own tests (measurem
 CI (`.ci/run`) installs what it uses, runs `make test`, and then `signoff run` on each
 configuration in `signoff/`.
 
+Two longer runs stay outside CI and keep every log in `build/`, failures too:
+
+    make crossed     # each block's shortest testbench at the crossed corners
+    make mismatch    # loop_dc at half of full scale, 30 fixed seeds at typ
+
+## Crossed corners
+
+`make crossed` runs `int1_ac`, `bias`, `pd` and `core_delay` once at corners that the supply and
+temperature ranges allow beyond the three locked ones. Figures from the run of 2026-12-20 on the
+schematic.
+
+| Corner | MOS, passives, npn | VCC, temperature | int1_ac | bias | pd | core_delay |
+|---|---|---|---|---|---|---|
+| ss_cold_high | ss, wcs, wcs | 3.6 V, -40 C | operating point fails | 61.4 ns (over 60), 79.1 deg | 2.33 uA | 96.3 ps |
+| ff_hot_low | ff, bcs, bcs | 3.0 V, 85 C | 47.0 dB, 53.4 deg | 42.6 ns, 71.5 deg | 1.48 uA | 76.8 ps |
+| ff_cold_low | ff, bcs, bcs | 3.0 V, -40 C | operating point fails | 35.4 ns, 71.3 deg | 1.85 uA | 74.1 ps |
+| passives_slow | tt, wcs, bcs | 3.3 V, 27 C | 50.7 dB, 56.3 deg | 70.6 ns (over 60), 76.4 deg | 1.77 uA | 89.8 ps |
+| passives_fast | tt, bcs, wcs | 3.3 V, 27 C | operating point fails | 27.6 ns, 70.3 deg | 1.78 uA | 84.2 ps |
+
+The failures are in `signoff/pending`. The `int1_ac` operating point fails at three of the cold or
+fast-npn corners, so neither its gain nor its CMFB margin is known there.
+
+## Mismatch
+
+`make mismatch` has not been run on this revision; its results go here when it has.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. Only a last
