@@ -86,7 +86,7 @@ vin_p, vin_n           CM VCC - 1.0 V                      0.4 V differential pe
 x1_p, x1_n             CM VCC - 0.95 V (vcm1)              clamped at or below VCC - 0.75 V
 x2_p, x2_n             CM VCC - 0.9 V                      set by integrator2's loads
 clk_p, clk_n           CM VCC - 0.5 V                      0.5 V peak-to-peak a side
-ck_cmp high            VCC - 1.46 V (-40 C) to 1.53 V      0.45 V swing (85 C)
+ck_cmp high            VCC - 1.46 V (-40 C) to 1.53 V      swing 0.37 to 0.46 V
 DAC data               VCC - 1.1 V / VCC - 1.4 V
 DAC dump               VCC - 0.8 V / VCC - 1.4 V           centred on the data-high level
 dout_p, dout_n         VCC / VCC - 0.3 V                   CML into 200 fF
