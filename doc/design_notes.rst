@@ -225,10 +225,10 @@ Step limit of the whole-loop testbenches
 
 Start-up stops at fast_hot
     Every fast_hot whole-loop run stopped between 30 and 80 ns with "timestep too small", always
-    within 10 ps of a rising clock edge. The device that ngspice names is the first one in the
-    netlist that has not converged, so it moves with any small change of the deck (bias core,
-    integrator1 or integrator2 input pair) and does not point at the cause. A trace with a
-    backward-Euler integrator ran past the stop, as did a 2 ps step limit. One circuit cause found
+    within 10 ps of a rising clock edge. The device that ngspice names changes with any small
+    change of the deck (bias core, integrator1 or integrator2 input pair), so it does not point
+    at the cause. The same deck with a first-order integrator (maxord=1) ran to its end at
+    272 ns, and an earlier 2 ps run passed 70 ns. One circuit cause found
     in the trace is x1 sagging during the start: the reset ties x1 to vcm1, so the CMFB sees no
     error, and the weak vcm1 was dragged down with x1 to VCC - 1.54 V by 56 ns while the tails
     and the DAC's common-mode current rose faster than the load replica. The input pair then ran
@@ -249,7 +249,8 @@ Loop testbenches in the sequencer's order
     tails are switched by core_en.
 
 Wake runs stop in the clock stop
-    The typ wake run at 3.6 V stopped at 299.7 ns, inside the 20 ns clock stop. With the clock
+    The typ wake run at 3.6 V of the previous revision stopped at 299.7 ns, inside the 20 ns
+    clock stop. With the clock
     held, the DAC window stays open and its full current integrates onto x1: x1_n rose to
     VCC - 0.39 V, past the ceiling that the x1 clamp should hold at VCC - 0.8 V, and x2 went to
     its floor clamp on one side. integrator2's Qin_n1 then had its base 0.89 V above its
@@ -308,6 +309,18 @@ Second integrator's CM loop, first attempt
     40 ns to return (0.50 V of error at typ, 0.66 V at slow_cold), and integrator1's DC gain fell
     from 48.9 to 43.9 dB with the new loads. A CM loop left running in reset had only 2.2 MHz of
     unity gain against the diode-connected loads. integrator2 keeps its self-biased loads for now.
+
+First integrator's I_Z replica, first attempt
+    A replica sink split between one tail's copy on ib and 3.6 times I_Z on a new bias line
+    (iz_int1), a kick that pulls the load gates down until a 1/32 load copy carries 95% of the
+    scaled sink, eight Nx=1 pair instances a side and resistors of four times the area were built
+    and run on an integrator1 start-up testbench in the sequencer's order. At typ x1's CM came
+    within 0.2 mV of vcm1 at the count start (10 to 35 mV over four seeds), but it was 228 mV low
+    at slow_cold and 197 mV high at fast_hot, with 14.5 uA in the clamps at slow_cold. The trims
+    start far from their final current, where their gm is low, and their gate carries about 3 pF,
+    so the CM loop recovers slowly from large errors. The input-referred offset over six seeds at
+    typ read 1.9 mV sigma against 2.4 mV; two seeds failed their operating point in the bias core.
+    The integrator is not changed yet.
 
 Integrators
 ~~~~~~~~~~~
