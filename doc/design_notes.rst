@@ -347,6 +347,15 @@ Input pair operating point at slow_cold
 Bias and control
 ~~~~~~~~~~~~~~~~
 
+Bias cell's operating point in int1_ac
+    With the reworked bias cell, the first clean-clone run lost int1_dc_gain and cmfb_phase_margin
+    at typ and fast_hot: the DC solver failed through gmin and source stepping in ``int1_ac``, while
+    the ``bias`` testbench itself converges. A 300 ns start-up transient of the same deck at typ
+    brings the cell to its operating point, and a .nodeset of the cell's named nodes from that
+    transient (VCC-referenced nodes taken from VCC) lets ``int1_ac`` converge at all three corners,
+    with figures close to those of the earlier bias cell (47.3 to 50.4 dB, 53.4 to 58.5 deg). A
+    second DC solution of the cell is not ruled out; it is listed in signoff/pending.
+
 Brokaw core replaced
     The first Brokaw-type core latched into saturation at start-up, needed nodesets to converge
     and took 148 ns to settle. It is replaced by a current-mode bandgap: an amplifier forces

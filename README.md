@@ -118,7 +118,9 @@ schematic.
 | passives_fast | tt, bcs, wcs | 3.3 V, 27 C | operating point fails | 27.6 ns, 70.3 deg | 1.81 uA | 84.2 ps |
 
 The failures are in `signoff/pending`. The `int1_ac` operating point fails at three of the cold or
-fast-npn corners, so neither its gain nor its CMFB margin is known there.
+fast-npn corners, so neither its gain nor its CMFB margin is known there. That run came before
+`int1_ac` started the bias cell's DC solution from a .nodeset; rerun with it, ff_cold_low still
+fails, and ss_cold_high and passives_fast were not rerun.
 
 ## Mismatch
 
