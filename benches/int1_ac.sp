@@ -47,14 +47,6 @@ XMdac_n dac_emitter_n iz_dac dac_source_n 0 sg13_hv_nmos w=48u l=1.5u ng=4 m=1
 XRdac_p dac_source_p 0 0 rppd w=2u l=7.58u m=1 b=0
 XRdac_n dac_source_n 0 0 rppd w=2u l=7.58u m=1 b=0
 
-* BIAS OPERATING POINT
-* The DC solver does not find the bias cell's operating point from its default start at typ and
-* fast_hot with these loads, so it starts from the levels that a 300 ns start-up transient of this
-* deck reaches at typ. VCC-referenced nodes follow the corner's supply.
-.nodeset v(xbias.a)=0.6793 v(xbias.b)=0.6792 v(xbias.x)=1.1653 v(xbias.nc)=0.9421 v(xbias.nr)=0.8715
-+ v(xbias.vcasc)=0.9345 v(xbias.vcasz)=0.9331 v(xbias.vgz)=1.0959 v(xbias.alive)={vdd-0.0472}
-+ v(xbias.vcg)={vdd-1.0705} v(xbias.vgl)={vdd-1.0130}
-
 * TEST CURRENTS AND LOOP BREAK
 * Cbreak is raised to 1 F to hold the CMFB output at its operating level, so the CM loop gain
 * follows from the CM impedance at x1 with the loop open and closed. Vbreak carries that level.
