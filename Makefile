@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists rtl test sim loop clean
+.PHONY: all netlists rtl test sim loop crossed mismatch clean
 
 all: netlists rtl build/wake_vce.spice
 
@@ -42,6 +42,27 @@ test: all
 # MAIN JOB
 loop: all
 	signoff sim signoff/dahl.toml loop_dc --corner typ
+
+# OUTSIDE CI
+# Each block's shortest bench once at every crossed corner, and loop_dc at 30 seeds at typ. Every
+# run's log is kept in build/, failures too.
+CROSSED_BENCHES := int1_ac bias pd core_delay
+CROSSED_CORNERS := ss_cold_high ff_hot_low ff_cold_low passives_slow passives_fast
+
+crossed: all
+	@mkdir -p build/crossed
+	sed 's/^name = "dahl"/name = "crossed"/' signoff/dahl.toml > build/crossed.toml
+	cat benches/crossed.toml >> build/crossed.toml
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  signoff sim build/crossed.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossed/$$bench.$$corner.log 2>&1; \
+	  tail -n 4 build/crossed/$$bench.$$corner.log; \
+	done; done
+
+mismatch: all
+	@mkdir -p build/mismatch
+	signoff sim signoff/dahl.toml loop_dc --corner typ --samples 30 --at vin_fs=0.5 \
+	  > build/mismatch/loop_dc.log 2>&1; tail -n 40 build/mismatch/loop_dc.log
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ xr1 source gnd gnd rppd w=1e-6 l=7.4e-6 m=1 b=0
 * SUPPLIES
 * The run starts powered and enabled, powers down at 100 ns, is enabled again at 300 ns, loses VCC
 * at 500 ns and ramps it up again from 600 ns to 620 ns with the enables held high.
-vcc vcc 0 dc {vdd} pwl(0 {vdd} 500n {vdd} 520n 0 600n 0 620n {vdd})
+vcc vcc 0 dc {vdd} ac 0 pwl(0 {vdd} 500n {vdd} 520n 0 600n 0 620n {vdd})
 vdd vddd 0 {vddd}
 
 * ENABLES
@@ -89,6 +89,14 @@ echo "unity_mhz = $&unity_mhz"
 set pm_text = "$&margin"
 alter cforce capacitance = 1e-18
 alter chold capacitance = 1e-18
+
+* SUPPLY RIPPLE
+* I_Z is read with 1 V of ac on VCC and scaled to 50 mV of ripple at 10 MHz.
+alter vforce acmag = 0
+alter vcc acmag = 1
+ac lin 1 10meg 10meg
+let iz_ripple_pct = 100 * 0.05 * mag(i(vsense7)) / op1.vsense7#branch
+echo "iz_ripple_pct = $&iz_ripple_pct"
 
 * START-UP
 save i(vsense1) i(vsense2) i(vsense3) i(vsense4) i(vsense5) i(vsense6) i(vsense7) i(vcc) v(vcm1) v(vcm2) v(vcc)

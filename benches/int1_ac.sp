@@ -24,8 +24,12 @@ XMload_buf ib_buf ib_buf load_buf 0 sg13_hv_nmos w=10u l=1u ng=1 m=1
 XRload_buf load_buf 0 0 rppd w=1e-6 l=7.4e-6 m=1 b=0
 
 * INPUTS
-Vin_p in_p_source 0 DC {vdd-1.0} AC 0.5
-Vin_n in_n_source 0 DC {vdd-1.0} AC 0.5 180
+* One CM source at VCC - 1.0 V and one differential source, split in halves. Vin_d is 0 in the
+* operating point and the AC runs; its ramps drive the 1.5 FS overload in the closing transient.
+Vin_cm in_cm 0 DC {vdd-1.0}
+Vin_d in_d 0 DC 0 AC 1 PWL(0 0 20n 0 100n 0.6 300n 0.6 380n -0.6 580n -0.6)
+Ein_p in_p_source in_cm in_d 0 0.5
+Ein_n in_n_source in_cm in_d 0 -0.5
 Rin_p in_p_source vin_p 50
 Rin_n in_n_source vin_n 50
 
@@ -86,8 +90,7 @@ let dc_gain_db = 20*log10(gain_dc)
 echo "dc_gain_db = $&dc_gain_db"
 
 * OUTPUT RESISTANCE AND GM1
-alter @vin_p[acmag] = 0
-alter @vin_n[acmag] = 0
+alter @vin_d[acmag] = 0
 alter @itest_p[acmag] = 1
 alter @itest_n[acmag] = 1
 alter @itest_n[acphase] = 180
@@ -128,39 +131,33 @@ let supply_rejection_db = 20*log10($gain_10meg/(ripple + 1e-15))
 echo "supply_rejection_db = $&supply_rejection_db"
 
 * OVERLOAD AT 1.5 FS, BOTH SIGNS
+* A transient from the operating point ramps the differential input to +0.6 V and then to -0.6 V
+* (the 1.5 FS overload, inputs at VCC - 0.7 V and VCC - 1.3 V), each held 200 ns. The worst Vce of
+* the two integrators' pairs over the last 100 ns of each hold is kept.
 alter @vsupply[acmag] = 0
-setplot op1
-let vin_high = v(vcc) - 0.7
-let vin_low = v(vcc) - 1.3
-set vin_high = $&vin_high
-set vin_low = $&vin_low
-alter @vin_p[dc] = $vin_high
-alter @vin_n[dc] = $vin_low
-op
+save x1_p x1_n x2_p x2_n xint1.emitter_p xint1.emitter_n xint2.emitter_p xint2.emitter_n
+tran 0.1n 580n
 let vce_1 = v(x1_n) - v(xint1.emitter_p)
 let vce_2 = v(x1_p) - v(xint1.emitter_n)
 let vce_3 = v(x2_n) - v(xint2.emitter_p)
 let vce_4 = v(x2_p) - v(xint2.emitter_n)
-set vce_1 = $&vce_1
-set vce_2 = $&vce_2
-set vce_3 = $&vce_3
-set vce_4 = $&vce_4
-alter @vin_p[dc] = $vin_low
-alter @vin_n[dc] = $vin_high
-op
-let vce_5 = v(x1_n) - v(xint1.emitter_p)
-let vce_6 = v(x1_p) - v(xint1.emitter_n)
-let vce_7 = v(x2_n) - v(xint2.emitter_p)
-let vce_8 = v(x2_p) - v(xint2.emitter_n)
+meas tran vce_1_rise max vce_1 from=200n to=300n
+meas tran vce_2_rise max vce_2 from=200n to=300n
+meas tran vce_3_rise max vce_3 from=200n to=300n
+meas tran vce_4_rise max vce_4 from=200n to=300n
+meas tran vce_1_fall max vce_1 from=480n to=580n
+meas tran vce_2_fall max vce_2 from=480n to=580n
+meas tran vce_3_fall max vce_3 from=480n to=580n
+meas tran vce_4_fall max vce_4 from=480n to=580n
 let vce_list = vector(8)
-let vce_list[0] = $vce_1
-let vce_list[1] = $vce_2
-let vce_list[2] = $vce_3
-let vce_list[3] = $vce_4
-let vce_list[4] = vce_5
-let vce_list[5] = vce_6
-let vce_list[6] = vce_7
-let vce_list[7] = vce_8
+let vce_list[0] = vce_1_rise
+let vce_list[1] = vce_2_rise
+let vce_list[2] = vce_3_rise
+let vce_list[3] = vce_4_rise
+let vce_list[4] = vce_1_fall
+let vce_list[5] = vce_2_fall
+let vce_list[6] = vce_3_fall
+let vce_list[7] = vce_4_fall
 let vce_overload_v = vecmax(vce_list)
 echo "vce_overload_v = $&vce_overload_v"
 .endc

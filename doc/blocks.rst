@@ -14,9 +14,11 @@ Bias distribution
 
 The bias cell sources one 100 uA line into each consumer. The consumer sinks it into its own
 degenerated hv-nmos reference and mirrors its tails from that device, so every block can be
-run on its own bench from the same line. The lines carry no current until ``en_core`` is high,
-so every tail in the macro starts together. ``iz_dac`` carries I_Z, which is flat over
-temperature, and all other lines carry the PTAT current.
+run on its own bench from the same line. The ib lines carry the PTAT current. They carry no
+current until ``en_core`` is high, so every tail in the macro starts together, and each is
+pulled to ground by ``en_core_b`` at the bias cell's output. ``iz_dac`` carries I_Z, which is
+flat over temperature, and flows whenever ``en_bias`` is high, so the DAC can precharge its
+reference before ``core_en``.
 
 CM references ``vcm1`` and ``vcm2`` come from the bias cell as low-impedance levels that follow
 VCC. They are valid from ``en_bias`` on and carry no divider current in power-down.
@@ -69,8 +71,10 @@ connects the core's ``x1_n`` pin to the first integrator's ``x1_p`` and the reve
 and ``q_n`` drive the output buffer.
 
 The clock generator makes ck_rz from a replica of the comparator and flip-flop stages, so the
-DAC window opens after the data has settled and tracks it over corners. Each clock pin draws
-0.1 mA of level-shift current.
+DAC window opens after the data has settled and tracks it over corners. The replica chain takes
+its input from the receiver's collectors, a Vbe above ck_cmp, so that ck_cmp can sit low enough
+for the comparator's track-side device while every stage below it keeps its Vce under 1.45 V.
+Each clock pin draws 0.1 mA of level-shift current.
 
 Nominal levels
 --------------
@@ -82,6 +86,7 @@ vin_p, vin_n           CM VCC - 1.0 V                      0.4 V differential pe
 x1_p, x1_n             CM VCC - 0.95 V (vcm1)              clamped at or below VCC - 0.75 V
 x2_p, x2_n             CM VCC - 0.9 V                      set by integrator2's loads
 clk_p, clk_n           CM VCC - 0.5 V                      0.5 V peak-to-peak a side
+ck_cmp high            VCC - 1.46 V (-40 C) to 1.53 V      swing 0.37 to 0.46 V
 DAC data               VCC - 1.1 V / VCC - 1.4 V
 DAC dump               VCC - 0.8 V / VCC - 1.4 V           centred on the data-high level
 dout_p, dout_n         VCC / VCC - 0.3 V                   CML into 200 fF

@@ -25,6 +25,98 @@ time constant is k2/k1 Ts = ((a + b)/2 + 1) Ts, which is 1.5 Ts (750 ps) for the
 [Ts/4, 3Ts/4]. The zero is the sum of tau_z1 = 2 Rz1 C1 and tau_z2 = 2 Rz2 C2, and excess delay
 in the gm stages adds to the sum that the loop needs.
 
+Bias cell
+---------
+
+The bias cell is a current-mode bandgap. Six Nx=1 npn diodes at node a face 48 Nx=1 diodes at
+node c8, so R1 carries Delta-Vbe = VT ln 8 (54 mV, 10 uA at typ) and R2 and R3 add Vbe/R to each
+branch. The sources M1 and M2 feed a and b, and the amplifier holds a equal to b, which gives
+each branch about 40 uA of PTAT plus Vbe/R current. Three copies of the branch source (MZ1 to
+MZ3) make I_Z, and ten Nx=6 copies of the unit side make the 100 uA PTAT reference on vgl.
+
+The amplifier is a pmos pair (M3, M4) on a degenerated nmos mirror (M6, M7). Its tail MT is a
+copy of the branch source on vgz, so the amplifier current follows the core and not VCC. The
+output stage M8 drives the diode M9, and vgz sets every source in the cell. M8 and R8 are a
+scaled copy of one mirror half, so x sits at n1 at every corner and the amplifier has no
+systematic offset. The wells of the pair are tied to the tail node. With the wells at VCC, the
+drain-to-well capacitance of M4 put supply ripple straight on x (3.5 mV at x for 50 mV at
+10 MHz). C1 at x sets the dominant pole, and RZ places a zero near 34 MHz.
+
+We start the cell without overshoot by lifting x to its operating level and letting the loop
+finish. The start node alive is held low in power-down. After en_bias, and until the PTAT line
+draws current through M12, M14 feeds M55, a copy of M8 and R8, and the follower M58 lifts x to
+the level of M55. M58 can only source current, so a kick level below the operating point never
+holds the loop back. The kick ends when M12 pulls alive high. A core with no current has no PTAT
+line, so alive stays low and the kick stays on.
+
+The ib lines mirror vgl through cascodes on vcasc, which stays at VCC until en_core, and each
+line is pulled to ground by en_core_b at its output. The iz_dac cascode gate vcasz is made from
+en_bias on, so I_Z flows as soon as the core runs and the DAC reference can be precharged before
+core_en. With en_bias low, every source in the cell has its gate at VCC and x, nr, nc and alive
+are held at ground, so no path is left from VCC to ground.
+
+Results
+~~~~~~~
+
+Figures from ``signoff sim signoff/dahl.toml bias`` on the schematic, nominal (no mismatch).
+settle_ns is the later of the enable and supply-ramp cases. iz_ripple_pct is the movement of I_Z
+for 50 mV of 10 MHz on VCC, from an ac run.
+
+==================  =========  =========  =========
+Figure              typ        slow_cold  fast_hot
+==================  =========  =========  =========
+settle_ns           37.5       42.1       40.9
+pm_deg              73.4       83.1       68.3
+unity gain, MHz     15.1       17.3       13.4
+DC loop gain, dB    39.1       43.4       27.9
+ib_ua               100.8      70.8       134.6
+iz_ua               102.0      93.9       109.8
+iz_ripple_pct       0.19       0.36       0.16
+vcm1 drop, V        0.946      0.957      0.933
+vcm2 drop, V        0.901      0.910      0.891
+cell current, mA    1.41       1.16       1.69
+power-down, nA      28.8       20.6       44.2
+==================  =========  =========  =========
+
+The ripple figure misses its 0.1% aim. At 10 MHz the loop gain is only a few dB, so the loop
+does little against what still reaches a and b. The DC loop gain is lowest at fast_hot, where
+the pair has the least drain-source headroom (about 0.37 V on M3).
+
+Mismatch
+~~~~~~~~
+
+Every matched device is its own instance (no m>1 copies and one Nx per npn instance), because the
+kit gives each instance one draw. We sized the cell on 40 seeds of its operating point at typ,
+switching the mismatch of one group on at a time. On a slightly earlier sizing with the same core
+and pair, the I_Z sigma split as below. The final cell gives 1.02% sigma on 40 seeds of the
+operating point alone.
+
+=====================================  ===============
+Group                                  I_Z sigma
+=====================================  ===============
+npn core, 6 against 48 units           0.68%
+amplifier pair M3, M4                  0.45%
+nmos mirror M6, M7 with R6, R7         0.44%
+branch sources M1, M2 with RS1, RS2    0.29%
+R1 to R3                               0.12%
+I_Z sources MZ1 to MZ3                 0.10%
+=====================================  ===============
+
+The ``bias`` testbench draws its samples over the whole deck, so its seeds give other draws than
+the operating-point runs. It reads higher, and over the 1.2% budget:
+
+==============================  ==========  ==========  ==================
+Run at typ                      I_Z sigma   ib sigma    settle_ns
+==============================  ==========  ==========  ==================
+``bias``, 8 samples             1.43%       9.9%        36.0 to 40.7
+``bias``, 24 samples            1.28%       9.1%        36.0 to 52.8
+operating point, 40 seeds       1.02%       7.4%        not run
+==============================  ==========  ==========  ==================
+
+The PTAT lines spread far more than I_Z, because each line copies the unit side's Vbe with ten
+Nx=6 instances, and every instance adds its own 10% area draw. Eight samples of the first
+circuit, with two Nx=10 copies, gave about 19%.
+
 Failures
 --------
 
@@ -125,10 +217,110 @@ Step limit of the whole-loop testbenches
     time, some 105 minutes of the 120 that CI has on 8 cores, so the 10 ps limit stays and these
     stops are open items to trace to their circuit cause.
 
+    One nominal typ ``loop_dc`` run was repeated with 20 ps and 50 ps limits on the present
+    circuit (before the bias cell's rework). 10, 20 and 50 ps gave the same count (density
+    0.7266) in 664, 494 and 463 s of CPU time, the 10 ps run with more runs sharing the machine.
+    No 2 ps run of this circuit was made, so the limit stays at 10 ps until the study is repeated
+    against 2 ps on the final circuit.
+
+Start-up stops at fast_hot
+    Every fast_hot whole-loop run stopped between 30 and 80 ns with "timestep too small", always
+    within 10 ps of a rising clock edge. The device that ngspice names changes with any small
+    change of the deck (bias core, integrator1 or integrator2 input pair), so it does not point
+    at the cause. The same deck with a first-order integrator (maxord=1) ran to its end at
+    272 ns, and an earlier 2 ps run passed 70 ns. One circuit cause found
+    in the trace is x1 sagging during the start: the reset ties x1 to vcm1, so the CMFB sees no
+    error, and the weak vcm1 was dragged down with x1 to VCC - 1.54 V by 56 ns while the tails
+    and the DAC's common-mode current rose faster than the load replica. The input pair then ran
+    with 0.1 to 0.4 V across it and its collector junction forward biased.
+
+    We tried shorting x1_p to x1_n in reset, holding the ties to vcm1 only while core_en is low,
+    and letting the CMFB regulate through the reset. The trims then start from off, and the CMFB
+    slews their gates at about 6 mV/ns, so at typ x1's CM was still 470 mV under vcm1 at 90 ns and
+    285 mV under it at 220 ns. The ties and the trims' hold at the replica level in reset are back.
+    The lasting fix is a load replica that carries the DAC's share from I_Z.
+
+Loop testbenches in the sequencer's order
+    We moved core_en 40 ns after bias_en and the reset release to 71 ns, to count from 103 ns and
+    save 15% of each run. With the bias cell's I_Z line now live from bias_en, the present DAC,
+    whose tails have no switch of their own, drew its 0.8 mA from x1 before core_en, through the
+    reset ties from vcm1, and pulled vcm1 0.1 V down; x1 then started 0.24 V under vcm1 at the
+    release. The testbenches keep core_en with bias_en and the release at 110 ns until the DAC's
+    tails are switched by core_en.
+
+Wake runs stop in the clock stop
+    The typ wake run at 3.6 V of the previous revision stopped at 299.7 ns, inside the 20 ns
+    clock stop. With the clock
+    held, the DAC window stays open and its full current integrates onto x1: x1_n rose to
+    VCC - 0.39 V, past the ceiling that the x1 clamp should hold at VCC - 0.8 V, and x2 went to
+    its floor clamp on one side. integrator2's Qin_n1 then had its base 0.89 V above its
+    collector. The trace shows integrator1's ceiling clamp chain near VCC (its follower node at
+    VCC - 0.02 V), so the clamp never conducts; its replica current is too small to set the
+    levels. The clamp bias must be fixed before npn_vce and wake_density can be read.
+
 Flip-flop data later than the window
     In ``core_delay`` the DAC window first opened 10 ps before the data had settled, and ck_ff
     came 19 ps after ck_cmp, before the comparator had resolved. A two-stage replica now makes
     ck_ff about 30 ps after ck_cmp, and ck_rz passes a replica slave stage and a margin stage.
+
+Clock and flip-flop levels at -40 C
+    A ``core_delay`` copy that prints every node's level and every npn's Vce, with PTAT bench
+    currents in place of the bias lines, gave ck_cmp high at VCC - 1.29 V (slow_cold), 1.32 V
+    (typ) and 1.33 V (fast_hot), and steady-state Vce up to 1.55 V at -40 C in the stages whose
+    bases take ck_cmp (clock generator Q15/Q16, flip-flop Q1/Q2), and up to 1.46 V in the f
+    stages at typ and fast_hot. Lowering ck_cmp pushes every stage below it down, and with ck_rz
+    held at VCC the chain of five pairs and a follower had no room left: the u and output stages
+    rose to 1.6 V. With ck_rz moved 0.5 V below VCC instead, the present DAC's one-phase window
+    no longer opened as designed (``core_delay`` read 300 ps).
+
+    The clock generator's ck_rz chain now takes its first pair's bases from the receiver's
+    collectors (a_p, a_n), a Vbe above ck_cmp, so the chain keeps its old levels and ck_rz its
+    levels at VCC, while a longer common resistor puts ck_cmp high at VCC - 1.46 V (slow_cold),
+    1.53 V (fast_hot). The ck_cmp followers' collector node is lower and the receiver's swing
+    smaller, for the followers' Vce. In the flip-flop the ck_ff followers are removed, so the
+    clock pairs hang one Vbe higher and keep about 1 V of tail at 3.0 V, and its replica stages
+    are lowered for their Vce. Every clock, comparator and flip-flop device is then at 1.45 V or
+    less in steady state at all three corners, the comparator's track-side device has 0.54 V at
+    -40 C, and ``core_delay`` reads 86.5, 98.7 and 75.0 ps at typ, slow_cold and fast_hot with
+    6.8, 10.5 and 3.9 ps of window margin (16 ps before at slow_cold). ck_rz opens 62 to 85 ps
+    after ck_cmp, 3 ps earlier than before. The present DAC's half-cell devices read 1.52 V at
+    -40 C in the same run. The comparator's tail keeps 0.53 V at 3.0 V, -40 C at the clock
+    crossing and 0.65 V between crossings.
+
+Both-phase DAC window, first attempt
+    A DAC with a CML driver on both phases of ck_rz setting the dump bases, a data buffer that
+    shares the driver's load node, two instances per switch and tails switched by their
+    cascodes from en_core was built and run on its own testbench (constant ones, clock generator
+    and bias cell in place). The window read 234.8 ps at slow_cold, 251.1 ps at typ and 255.2 ps
+    at fast_hot against 250 ps within 1%, the tails took 25.5 to 27.5 ns after core_en to come
+    within 2%, the DAC drew about 4 mA instead of 0.8 mA, and ``core_delay`` read 125.6 ps at
+    slow_cold. The spread comes from the data node dipping by about 0.1 V as the half-cell
+    emitters fall at the opening, by an amount that changes with corner. Two smaller faults were
+    found on the way: the kit's hv nmos at L = 2 um passes about 0.07 uA per um of width out of
+    its gate, which moved a tail mirror's ratio by 1.6 times, and cascode gates switched from the
+    I_Z line took charge from the reference and delayed the tails by 60 ns. The DAC is not
+    changed yet.
+
+Second integrator's CM loop, first attempt
+    A CM loop on x2 was built like integrator1's, with trims beside a replica-biased load, the
+    trims tied to the diode-connected loads in reset. Its loop gain crossed at 23.6 to 25.5 MHz
+    with 58 to 60 deg of margin. At the reset release the switches' charge moved the load and
+    trim gates by 20 to 60 mV, x2's CM fell onto the floor clamps within 8 ns and needed about
+    40 ns to return (0.50 V of error at typ, 0.66 V at slow_cold), and integrator1's DC gain fell
+    from 48.9 to 43.9 dB with the new loads. A CM loop left running in reset had only 2.2 MHz of
+    unity gain against the diode-connected loads. integrator2 keeps its self-biased loads for now.
+
+First integrator's I_Z replica, first attempt
+    A replica sink split between one tail's copy on ib and 3.6 times I_Z on a new bias line
+    (iz_int1), a kick that pulls the load gates down until a 1/32 load copy carries 95% of the
+    scaled sink, eight Nx=1 pair instances a side and resistors of four times the area were built
+    and run on an integrator1 start-up testbench in the sequencer's order. At typ x1's CM came
+    within 0.2 mV of vcm1 at the count start (10 to 35 mV over four seeds), but it was 228 mV low
+    at slow_cold and 197 mV high at fast_hot, with 14.5 uA in the clamps at slow_cold. The trims
+    start far from their final current, where their gm is low, and their gate carries about 3 pF,
+    so the CM loop recovers slowly from large errors. The input-referred offset over six seeds at
+    typ read 1.9 mV sigma against 2.4 mV; two seeds failed their operating point in the bias core.
+    The integrator is not changed yet.
 
 Integrators
 ~~~~~~~~~~~
@@ -155,13 +347,65 @@ Input pair operating point at slow_cold
 Bias and control
 ~~~~~~~~~~~~~~~~
 
+Bias cell's operating point in int1_ac
+    With the reworked bias cell, the first clean-clone run lost int1_dc_gain and cmfb_phase_margin
+    at typ and fast_hot: the DC solver failed through gmin and source stepping in ``int1_ac``, while
+    the ``bias`` testbench itself converges. A 300 ns start-up transient of the same deck at typ
+    brings the cell to its operating point, and a .nodeset of the cell's named nodes from that
+    transient (VCC-referenced nodes taken from VCC) lets ``int1_ac`` converge at all three corners,
+    with figures close to those of the earlier bias cell (47.3 to 50.4 dB, 53.4 to 58.5 deg). A
+    second DC solution of the cell is not ruled out; it is listed in signoff/pending. In the next
+    clean-clone run the first operating point converged, but the later one for the overload
+    figure still failed at typ and fast_hot, which voids those runs, so this fix is not enough.
+
 Brokaw core replaced
     The first Brokaw-type core latched into saturation at start-up, needed nodesets to converge
     and took 148 ns to settle. It is replaced by a current-mode bandgap: an amplifier forces
-    equal voltages on a 1:8 pair of npn diodes, each node with a resistor to ground. The
-    amplifier's tail is fed by a resistor, so the amplifier is live from en_bias and the core has
-    no zero-current state. The PTAT line copies use Nx=10 devices, because Nx=1 copies ran away
-    thermally during Newton steps.
+    equal voltages on a 1:8 pair of npn diodes, each node with a resistor to ground. Its first
+    version fed the amplifier's tail from VCC through a resistor, which the revision below
+    replaced. The PTAT line copies use Nx=5 or more, because Nx=1 copies ran away thermally
+    during Newton steps.
+
+Bias loop too slow with large devices
+    Sized for matching alone (branch sources 10u/2u, pair 80u/2u, M8 four times the mirror
+    half), the loop had 1 deg of margin at 17 MHz, because the gates on vgz and the amplifier's
+    own nodes put poles near 25 MHz. Only the matched sources stay at 5u/1u, with longer
+    resistors for their matching. The tail, M9 and M52 are small, M8 is 12u/1u, and the pair is
+    40u/2u. The margin is now 68 deg or more at every corner.
+
+Nulling zero below the unity-gain frequency
+    C1 of 0.6 pF with a 31 kohm RZ gave 71 deg of margin at 12.5 MHz, but the zero sat below the
+    crossover and left a slow doublet, and the lines took 144 ns to settle. A smaller C1 with the
+    zero near 24 MHz flattened the loop gain above the zero, so the gain margin fell to about
+    6 dB and the core rang at 65 MHz. RZ is now 7.8 kohm with C1 at 0.6 pF.
+
+Start-up sensed on vgz locked in a resistor-only state
+    With the kick ended by a copy of the branch current, the core settled with both npn sides
+    off, a = b = 0.28 V and 12 uA in each branch through R2 and R3. The kick now ends on the PTAT
+    line (M12 on vgl), which carries no current in that state.
+
+Kick into x overshot
+    A pmos from VCC into x drove x to 2.3 V before vgz moved, so the lines rose to 150% to 300%
+    and the amplifier, whose mirror node then met its tail node, took 30 ns to recover. A kick
+    from two diodes below VCC was too low at slow_cold. An nmos switch from an M8 replica pulled x
+    down as well as up, and at slow_cold it held the core at about 71 uA of I_Z with alive under
+    0.7 V.
+    The follower M58 from an M8 replica lifts x to its level and never pulls it down.
+
+x precharged in power-down drew current
+    With x held near 1.4 V in power-down, M4 conducted from x into the tail node and M3 fed the
+    nmos mirror, for 3.2 uA with en_bias low. x is held at ground in power-down, and the kick
+    lifts it once en_bias is high.
+
+Start node followed the supply ramp
+    With a 0.3u/50u pull-down on alive, the 20 ns VCC ramp coupled alive up to 2 V, which ended
+    the kick before the core ran and gave 65 to 90 ns of settling after the ramp. The pull-down
+    is 0.6u/30u and the PTAT sense M12 is 4u/0.5u.
+
+I_Z moved with the supply
+    I_Z moved by 0.15% for 50 mV at DC, because MZ1 to MZ3 had 0.31 V across them under the
+    cascode. M39 is now 40u wide, and the DC figure is 0.03%. At 10 MHz most of the ripple came
+    through the pair's wells (see above).
 
 Level shifter current without vddd
     With vddd absent, a plain weak pull on each latch node left both nodes high, and the output
@@ -184,15 +428,14 @@ Wake testbench ran the sequencer at twice its speed
     as in the sequencer.
 
 Short-record SNDR reading
-    The SNDR reading scales the mean noise bin to the whole band. We ran an ideal second-order
-    loop in Python at -6 dBFS (bins 5 and 7, four random starting states and phases each, 16384
-    clocks) and read each run both whole and as sixteen 1024-clock records. Summing the in-band
-    bins outside the DC and signal bins, the mean of the short readings lay within 1.3 dB of the
-    whole-run reading, while the present reading lay 1.2 to 3.3 dB under it. A single 1024-clock
-    record, however, read up to 2.8 dB away from its own run's 16384-clock figure in either
-    direction with the summed noise, so a test that holds one short record to 0.5 dB of the long
-    one fails for some starting states. The reading is left as it is, which errs low, until the
-    test is settled.
+    The SNDR reading scaled the mean noise bin to the whole band, and shaped noise is lowest in
+    the DC and signal bins that the mean leaves out, so a 1024-clock record read about 2.5 dB
+    low. The reading now sums the in-band bins outside the DC and signal bins. For an ideal
+    second-order loop at -6 dBFS (bin 5 of 1024, from clock 64), the 16384-clock record reads
+    54.1 dB and the first 1024-clock record 56.7 dB. Twelve consecutive 1024-clock records of
+    the same run read 51.6 to 58.9 dB, because a short record has only eight noise bins in band.
+    The test that holds one short record to 0.5 dB of the long one therefore fails and is kept
+    as an expected failure (tests/test_measure.py), listed in signoff/pending.
 
 Sequencer registers unknown after power-up
     The unit testbench held rst_n and enable low from time zero, so the asynchronous clear

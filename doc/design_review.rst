@@ -168,7 +168,8 @@ item is in ``signoff/pending``.
    * - 19
      - ck_cmp's high level sits too close to x2 at slow_cold
      - blocks the loop rows at slow_cold
-     - pending: ck_cmp high near VCC - 1.45 V is not built yet
+     - ck_cmp high at VCC - 1.46 V (slow_cold) to 1.53 V (fast_hot), the ck_rz chain fed from the
+       receiver's collectors; track-side device 0.54 V at -40 C (design notes)
      - ``core_delay`` and ``wake`` at slow_cold
    * - 20
      - Undefined states before core_en in integrator2, the clock generator, the comparator and the
@@ -179,8 +180,9 @@ item is in ``signoff/pending``.
    * - 21
      - x1 rests on its low clamps when counting starts
      - blocks density_half_fs
-     - Full-size load replica, trims held at the replica level in reset, CMFB tails 25 uA. The DAC
-       reference precharge is not built yet
+     - Full-size load replica, trims held at the replica level in reset, CMFB tails 25 uA. A CMFB
+       left free in reset was tried and slewed for over 150 ns (design notes). Pending: a replica
+       that carries the DAC's share from I_Z
      - ``loop_dc`` with 4 samples at every corner; pending: int1_start_up, dac_start_up
    * - 22
      - Full scale is 8.7% high from a one-phase RZ window
@@ -190,43 +192,50 @@ item is in ``signoff/pending``.
    * - 23
      - Mismatch is three times its budget
      - blocks density_half_fs
-     - pending: bias amplifier, bias core, DAC switches and integrator1 resistors are not resized
-       yet
+     - Bias core of 6 against 48 Nx=1 units, pair 40u/2u, degenerated mirror, every matched
+       device its own instance: I_Z sigma 1.43% on 8 and 1.28% on 24 ``bias`` samples at typ, over
+       the 1.2% budget. Pending: the bias core's margin, DAC switches and integrator1 resistors
      - ``loop_dc`` with 4 samples at every corner
    * - 24
      - Supply ripple moves full scale through the bias amplifier's resistor tail
      - blocks int1_psrr
-     - pending: the mirrored pmos tail is not built yet
+     - Amplifier tail mirrored from the core, pair wells on the tail node: I_Z moves 0.19% at typ
+       for 50 mV at 10 MHz (``bias`` iz_ripple_pct). ``psrr`` not rerun yet
      - ``psrr`` at every corner
    * - 25
      - Bias start-up is slow and rings
      - blocks bias_startup
-     - pending: precharged start node and nulling resistor are not built yet
+     - Start node held low in power-down, follower kick to the level of an M8 replica, nulling
+       resistor: settle_ns 37.5 to 42.1 ns, pm_deg 68 to 83 deg
      - ``bias`` at every corner
    * - 26
      - Clock generator Vce over 1.5 V at 3.6 V
      - blocks npn_vce
-     - pending: the level-shift resistor is not changed yet
+     - Clock and flip-flop levels replanned, every device at 1.45 V or less in steady state at all
+       three corners on a core testbench; the wake run at 3.6 V is not rerun yet
      - ``wake`` at 3.6 V (npn_vce)
    * - 27
      - Power-down current has no margin
      - risks powerdown_current
-     - pending: ib pull-downs at every mirror and the switched pull-up are not built yet
+     - ib lines pulled down by en_core_b in the bias cell. Pending: the switched pull-up and the
+       pull-downs in the other cells
      - ``pd`` at fast_hot
    * - 28
      - The SNDR reading is 2.5 dB low
      - costs margin on main_sine
-     - pending: see the design notes on short-record SNDR readings
+     - The reading sums the in-band bins outside the DC and signal bins. The 0.5 dB short-record
+       test fails (2.6 dB) and is an expected failure, pending as sndr_short_record
      - ``tests/test_measure.py``
    * - 29
      - The schematics are grids of devices joined by labels
      - costs review and debug time
-     - pending: no cell is redrawn yet
+     - bias redrawn. Pending: every other cell
      - read at the next review
    * - 30
      - CI does not fit a 2-core machine
      - blocks landing on a 2-core machine
-     - 10 ps step limit from a study (design notes), counting 64 clocks after the release
+     - 10 ps step limit from a study (design notes), counting 64 clocks after the release. The
+       sequencer's order with a release at 71 ns waits for the DAC's switched tails (design notes)
      - CPU seconds recorded in the README from the CI run
    * - 31
      - The revised density budget did not add up
@@ -241,7 +250,8 @@ item is in ``signoff/pending``.
    * - 33
      - A clock under x2's floor clamp starves the comparator's tail
      - blocks npn_vce
-     - pending with finding 19
+     - ck_cmp high at VCC - 1.46 V at slow_cold leaves the comparator's tail 0.53 V at 3.0 V at
+       the clock crossing and 0.65 V between crossings (design notes)
      - ``core_delay`` and ``wake`` at slow_cold
    * - 34
      - Wake cycles 0 to 8 load the references

@@ -24,7 +24,7 @@ def sndr_db(bits, signal_bin, band_bins):
     signal_bins = np.arange(signal_bin - SIGNAL_HALF_WIDTH, signal_bin + SIGNAL_HALF_WIDTH + 1)
     noise_bins = [k for k in range(DC_BINS, band_bins + 1) if k not in set(signal_bins)]
     signal = power[signal_bins].sum()
-    noise = power[noise_bins].mean() * band_bins
+    noise = power[noise_bins].sum()
     if noise <= 0 or signal <= 0:
         raise waves.MeasureError("the spectrum has no signal or no noise")
     return 10.0 * np.log10(signal / noise)

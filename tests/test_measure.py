@@ -99,6 +99,17 @@ def test_sndr_of_ideal_loop_at_minus_six_dbfs():
     assert 45 < value < 70
 
 
+@pytest.mark.xfail(strict=True, reason="a 1024-clock record of the ideal loop reads 56.7 dB against "
+                   "54.1 dB over 16384 clocks; the short record's few noise bins spread it by about 3 dB")
+def test_short_record_agrees_with_long_record():
+    long_count, short_count = 16384, 1024
+    inputs = 0.5 * np.sin(2 * np.pi * 5 * np.arange(long_count + 64) / short_count)
+    bits = second_order_bits(inputs)[64:]
+    long_value = sndr.sndr_db(bits, 5 * long_count // short_count, long_count // 64)
+    short_value = sndr.sndr_db(bits[:short_count], 5, short_count // 64)
+    assert short_value == pytest.approx(long_value, abs=0.5)
+
+
 def test_sndr_refuses_signal_outside_band():
     with pytest.raises(waves.MeasureError):
         sndr.sndr_db(np.ones(1024), 30, 16)

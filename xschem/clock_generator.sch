@@ -61,18 +61,18 @@ C {devices/lab_pin.sym} 880 260 0 0 {name=l26 lab=i_n}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l27 lab=ea}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l28 lab=gnd}
 T {ck_cmp stage} 940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R2 w=1e-06 l=1.985e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R2 w=1e-06 l=1.7e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 230 0 1 {name=l29 lab=acm}
 C {devices/lab_pin.sym} 1200 290 0 1 {name=l30 lab=a_n}
-T {0.35 V swing at 0.6 mA} 1240 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=R3 w=1e-06 l=1.985e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.3 V swing, follower Vce} 1240 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=R3 w=1e-06 l=1.7e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l31 lab=acm}
 C {devices/lab_pin.sym} 1500 290 0 1 {name=l32 lab=a_p}
-T {0.35 V swing at 0.6 mA} 1540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R4 w=1e-06 l=3.598e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.3 V swing, follower Vce} 1540 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R4 w=1e-06 l=4.6e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 490 0 1 {name=l33 lab=vcc}
 C {devices/lab_pin.sym} 0 550 0 1 {name=l34 lab=acm}
-T {0.6 V shift, ck_cmp high} 40 560 0 0 0.2 0.2 {}
+T {ck_cmp high near VCC - 1.5 V} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 520 0 0 {name=Mc l=1u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 490 0 1 {name=l35 lab=ea}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l36 lab=ib}
@@ -95,10 +95,10 @@ C {devices/lab_pin.sym} 1180 520 0 0 {name=l46 lab=a_n}
 C {devices/lab_pin.sym} 1220 550 0 1 {name=l47 lab=ck_cmp_n}
 C {devices/lab_pin.sym} 1220 520 0 1 {name=l48 lab=gnd}
 T {ck_cmp follower} 1240 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 520 0 0 {name=R5 w=1e-06 l=2.631e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 520 0 0 {name=R5 w=1e-06 l=3.8e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 490 0 1 {name=l49 lab=vcc}
 C {devices/lab_pin.sym} 1500 550 0 1 {name=l50 lab=bc}
-T {0.45 V drop, follower Vce} 1540 560 0 0 0.2 0.2 {}
+T {follower Vce under 1.45 V} 1540 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C2 model=cap_cmim w=1.15e-05 l=1.15e-05 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l51 lab=vcc}
 C {devices/lab_pin.sym} 0 810 0 1 {name=l52 lab=bc}
@@ -125,16 +125,16 @@ C {devices/lab_pin.sym} 1200 810 0 1 {name=l64 lab=gnd}
 T {degeneration, ratio of Rref} 1240 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 780 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1520 750 0 1 {name=l65 lab=e_n}
-C {devices/lab_pin.sym} 1480 780 0 0 {name=l66 lab=ck_cmp_p}
+C {devices/lab_pin.sym} 1480 780 0 0 {name=l66 lab=a_p}
 C {devices/lab_pin.sym} 1520 810 0 1 {name=l67 lab=ee}
 C {devices/lab_pin.sym} 1520 780 0 1 {name=l68 lab=gnd}
-T {replica of ck_ff stage 1} 1540 820 0 0 0.2 0.2 {}
+T {from a_p, a Vbe above ck_cmp} 1540 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1040 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l69 lab=e_p}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l70 lab=ck_cmp_n}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l70 lab=a_n}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l71 lab=ee}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l72 lab=gnd}
-T {replica of ck_ff stage 1} 40 1080 0 0 0.2 0.2 {}
+T {from a_n, a Vbe above ck_cmp} 40 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1040 0 0 {name=R15 w=1e-06 l=5.533e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 1010 0 1 {name=l73 lab=ecm}
 C {devices/lab_pin.sym} 300 1070 0 1 {name=l74 lab=e_n}
@@ -143,10 +143,10 @@ C {sg13g2_pr/rppd.sym} 600 1040 0 0 {name=R16 w=1e-06 l=5.533e-06 model=rppd bod
 C {devices/lab_pin.sym} 600 1010 0 1 {name=l75 lab=ecm}
 C {devices/lab_pin.sym} 600 1070 0 1 {name=l76 lab=e_p}
 T {as flip-flop R14} 640 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1040 0 0 {name=R17 w=1e-06 l=1.811e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 1040 0 0 {name=R17 w=1e-06 l=7.5e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 1010 0 1 {name=l77 lab=vcc}
 C {devices/lab_pin.sym} 900 1070 0 1 {name=l78 lab=ecm}
-T {as flip-flop R15} 940 1080 0 0 0.2 0.2 {}
+T {e high, Q7 Q8 out of saturation} 940 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1040 0 0 {name=Mk l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1010 0 1 {name=l79 lab=ee}
 C {devices/lab_pin.sym} 1180 1040 0 0 {name=l80 lab=ib}
@@ -180,7 +180,7 @@ T {as flip-flop R2} 940 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1300 0 0 {name=R8 w=1e-06 l=8.435e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 1270 0 1 {name=l97 lab=vcc}
 C {devices/lab_pin.sym} 1200 1330 0 1 {name=l98 lab=fcm}
-T {as flip-flop R3} 1240 1340 0 0 0.2 0.2 {}
+T {Q7 Q8 Vce and saturation} 1240 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1300 0 0 {name=Mf l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1270 0 1 {name=l99 lab=ef}
 C {devices/lab_pin.sym} 1480 1300 0 0 {name=l100 lab=ib}
@@ -206,7 +206,7 @@ T {replica of ck_ff follower} 640 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1560 0 0 {name=R9 w=1e-06 l=5.533e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 1530 0 1 {name=l113 lab=vcc}
 C {devices/lab_pin.sym} 900 1590 0 1 {name=l114 lab=gc}
-T {as flip-flop R4} 940 1600 0 0 0.2 0.2 {}
+T {follower Vce, with C11} 940 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1560 0 0 {name=Mg l=1u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l115 lab=g_p}
 C {devices/lab_pin.sym} 1180 1560 0 0 {name=l116 lab=ib}
@@ -247,10 +247,10 @@ C {sg13g2_pr/rppd.sym} 1500 1820 0 0 {name=R11 w=1e-06 l=4.372e-06 model=rppd bo
 C {devices/lab_pin.sym} 1500 1790 0 1 {name=l137 lab=scm}
 C {devices/lab_pin.sym} 1500 1850 0 1 {name=l138 lab=s_p}
 T {slave at half current} 1540 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=R12 w=1e-06 l=1.443e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2080 0 0 {name=R12 w=1e-06 l=14.43e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 2050 0 1 {name=l139 lab=vcc}
 C {devices/lab_pin.sym} 0 2110 0 1 {name=l140 lab=scm}
-T {0.95 V shift, Vce under 1.5 V} 40 2120 0 0 0.2 0.2 {}
+T {0.95 V shift, Vce under 1.45 V} 40 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2080 0 0 {name=Mi l=1u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 2050 0 1 {name=l141 lab=es}
 C {devices/lab_pin.sym} 280 2080 0 0 {name=l142 lab=ib}
@@ -284,7 +284,7 @@ T {0.3 V swing at 0.2 mA} 40 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 2340 0 0 {name=R20 w=1e-06 l=8.435e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 2310 0 1 {name=l159 lab=vcc}
 C {devices/lab_pin.sym} 300 2370 0 1 {name=l160 lab=ucm}
-T {0.45 V shift, Vce under 1.5 V} 340 2380 0 0 0.2 0.2 {}
+T {0.45 V shift, Vce under 1.45 V} 340 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 2340 0 0 {name=Ml l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 2310 0 1 {name=l161 lab=eu}
 C {devices/lab_pin.sym} 580 2340 0 0 {name=l162 lab=ib}
@@ -363,3 +363,7 @@ C {devices/capa.sym} 0 3120 0 0 {name=C8 m=1 value=3f}
 C {devices/lab_pin.sym} 0 3090 0 1 {name=l203 lab=s_n}
 C {devices/lab_pin.sym} 0 3150 0 1 {name=l204 lab=gnd}
 T {wire load est.} 40 3160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 1560 0 0 {name=C11 model=cap_cmim w=1.15e-05 l=1.15e-05 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 1530 0 1 {name=l301 lab=vcc}
+C {devices/lab_pin.sym} 3000 1590 0 1 {name=l302 lab=gc}
+T {holds gc over edges} 3040 1600 0 0 0.2 0.2 {}

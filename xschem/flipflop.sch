@@ -35,10 +35,10 @@ C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R14 w=1e-06 l=5.533e-06 model=rppd body=g
 C {devices/lab_pin.sym} 900 -30 0 1 {name=l11 lab=ecm}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l12 lab=e_p}
 T {sets ck_ff delay} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R15 w=1e-06 l=1.811e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R15 w=1e-06 l=25.5e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l13 lab=vcc}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l14 lab=ecm}
-T {0.95 V shift, Vce under 1.5 V} 1240 40 0 0 0.2 0.2 {}
+T {Q1 Q2 Vce at -40 C} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=Mj l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l15 lab=ee}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l16 lab=ib}
@@ -61,64 +61,28 @@ C {devices/lab_pin.sym} 580 260 0 0 {name=l26 lab=e_n}
 C {devices/lab_pin.sym} 620 290 0 1 {name=l27 lab=ef}
 C {devices/lab_pin.sym} 620 260 0 1 {name=l28 lab=gnd}
 T {replica of comparator latch} 640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 260 0 0 {name=R1 w=1e-06 l=5.533e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 260 0 0 {name=R1 w=1e-06 l=3.69e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 230 0 1 {name=l29 lab=fcm}
 C {devices/lab_pin.sym} 900 290 0 1 {name=l30 lab=f_n}
-T {sets ck_ff delay} 940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R2 w=1e-06 l=5.533e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.3 V swing, sets ck_ff delay} 940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R2 w=1e-06 l=3.69e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 230 0 1 {name=l31 lab=fcm}
 C {devices/lab_pin.sym} 1200 290 0 1 {name=l32 lab=f_p}
-T {sets ck_ff delay} 1240 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=R3 w=1e-06 l=8.435e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.3 V swing, sets ck_ff delay} 1240 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=R3 w=1e-06 l=14.7e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l33 lab=vcc}
 C {devices/lab_pin.sym} 1500 290 0 1 {name=l34 lab=fcm}
-T {0.45 V shift, Vce under 1.5 V} 1540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=Ma l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {clock pair level and Vce} 1540 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=Ma l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l35 lab=ef}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l36 lab=ib}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l37 lab=sa}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l38 lab=gnd}
-T {0.2 mA replica tail} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 520 0 0 {name=Ra w=2e-06 l=5.516e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.3 mA, drives both clock pairs} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 520 0 0 {name=Ra w=2e-06 l=3.677e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 490 0 1 {name=l39 lab=sa}
 C {devices/lab_pin.sym} 300 550 0 1 {name=l40 lab=gnd}
 T {degeneration, ratio of Rref} 340 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 520 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 620 490 0 1 {name=l41 lab=gc}
-C {devices/lab_pin.sym} 580 520 0 0 {name=l42 lab=f_p}
-C {devices/lab_pin.sym} 620 550 0 1 {name=l43 lab=ckf_p}
-C {devices/lab_pin.sym} 620 520 0 1 {name=l44 lab=gnd}
-T {ck_ff follower} 640 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 520 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 920 490 0 1 {name=l45 lab=gc}
-C {devices/lab_pin.sym} 880 520 0 0 {name=l46 lab=f_n}
-C {devices/lab_pin.sym} 920 550 0 1 {name=l47 lab=ckf_n}
-C {devices/lab_pin.sym} 920 520 0 1 {name=l48 lab=gnd}
-T {ck_ff follower} 940 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=R4 w=1e-06 l=5.533e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 490 0 1 {name=l49 lab=vcc}
-C {devices/lab_pin.sym} 1200 550 0 1 {name=l50 lab=gc}
-T {0.45 V drop, follower Vce} 1240 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 520 0 0 {name=Mb l=1u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 490 0 1 {name=l51 lab=ckf_p}
-C {devices/lab_pin.sym} 1480 520 0 0 {name=l52 lab=ib}
-C {devices/lab_pin.sym} 1520 550 0 1 {name=l53 lab=sb}
-C {devices/lab_pin.sym} 1520 520 0 1 {name=l54 lab=gnd}
-T {0.15 mA follower} 1540 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=Rb w=1.5e-06 l=5.522e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 750 0 1 {name=l55 lab=sb}
-C {devices/lab_pin.sym} 0 810 0 1 {name=l56 lab=gnd}
-T {degeneration, ratio of Rref} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 780 0 0 {name=Mc l=1u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 750 0 1 {name=l57 lab=ckf_n}
-C {devices/lab_pin.sym} 280 780 0 0 {name=l58 lab=ib}
-C {devices/lab_pin.sym} 320 810 0 1 {name=l59 lab=sc}
-C {devices/lab_pin.sym} 320 780 0 1 {name=l60 lab=gnd}
-T {0.15 mA follower} 340 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 780 0 0 {name=Rc w=1.5e-06 l=5.522e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 750 0 1 {name=l61 lab=sc}
-C {devices/lab_pin.sym} 600 810 0 1 {name=l62 lab=gnd}
-T {degeneration, ratio of Rref} 640 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 780 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 920 750 0 1 {name=l63 lab=m_n}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l64 lab=c_p}
@@ -145,13 +109,13 @@ C {devices/lab_pin.sym} 20 1040 0 1 {name=l78 lab=gnd}
 T {master hold} 40 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 1040 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 320 1010 0 1 {name=l79 lab=emd}
-C {devices/lab_pin.sym} 280 1040 0 0 {name=l80 lab=ckf_n}
+C {devices/lab_pin.sym} 280 1040 0 0 {name=l80 lab=f_n}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l81 lab=emt}
 C {devices/lab_pin.sym} 320 1040 0 1 {name=l82 lab=gnd}
 T {master clock} 340 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 1040 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 620 1010 0 1 {name=l83 lab=emh}
-C {devices/lab_pin.sym} 580 1040 0 0 {name=l84 lab=ckf_p}
+C {devices/lab_pin.sym} 580 1040 0 0 {name=l84 lab=f_p}
 C {devices/lab_pin.sym} 620 1070 0 1 {name=l85 lab=emt}
 C {devices/lab_pin.sym} 620 1040 0 1 {name=l86 lab=gnd}
 T {master clock} 640 1080 0 0 0.2 0.2 {}
@@ -203,13 +167,13 @@ C {devices/lab_pin.sym} 1520 1300 0 1 {name=l114 lab=gnd}
 T {slave hold} 1540 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1560 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l115 lab=esd}
-C {devices/lab_pin.sym} -20 1560 0 0 {name=l116 lab=ckf_p}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l116 lab=f_p}
 C {devices/lab_pin.sym} 20 1590 0 1 {name=l117 lab=est}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l118 lab=gnd}
 T {slave clock} 40 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 1560 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 320 1530 0 1 {name=l119 lab=esh}
-C {devices/lab_pin.sym} 280 1560 0 0 {name=l120 lab=ckf_n}
+C {devices/lab_pin.sym} 280 1560 0 0 {name=l120 lab=f_n}
 C {devices/lab_pin.sym} 320 1590 0 1 {name=l121 lab=est}
 C {devices/lab_pin.sym} 320 1560 0 1 {name=l122 lab=gnd}
 T {slave clock} 340 1600 0 0 0.2 0.2 {}
@@ -322,11 +286,11 @@ C {devices/lab_pin.sym} 1500 2310 0 1 {name=l185 lab=ib}
 C {devices/lab_pin.sym} 1500 2370 0 1 {name=l186 lab=gnd}
 T {holds tail gates at edges} 1540 2380 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2600 0 0 {name=C1 m=1 value=3f}
-C {devices/lab_pin.sym} 0 2570 0 1 {name=l187 lab=ckf_p}
+C {devices/lab_pin.sym} 0 2570 0 1 {name=l187 lab=f_p}
 C {devices/lab_pin.sym} 0 2630 0 1 {name=l188 lab=gnd}
 T {wire load est.} 40 2640 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 2600 0 0 {name=C2 m=1 value=3f}
-C {devices/lab_pin.sym} 300 2570 0 1 {name=l189 lab=ckf_n}
+C {devices/lab_pin.sym} 300 2570 0 1 {name=l189 lab=f_n}
 C {devices/lab_pin.sym} 300 2630 0 1 {name=l190 lab=gnd}
 T {wire load est.} 340 2640 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 2600 0 0 {name=C3 m=1 value=3f}

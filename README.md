@@ -31,34 +31,35 @@ are in `signoff/pending`.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| main_sine | >= 40 dB at typ | 55.7 dB | schematic | met |
-| npn_vce | <= 1.5 V at 3.6 V | not measured: every wake run stops at 265 to 300 ns; up to the stop 1.76 to 1.91 V | schematic | pending |
-| wake_density | 0.72 to 0.78 | not measured: every wake run stops after the counted window; bits up to the stop read 0.719 to 0.734 | schematic | pending |
-| density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.727 (samples 1, 2 and 4; sample 3 stops at 85 ns), slow_cold 0.719 to 0.762, fast_hot samples stop at 45 to 55 ns | schematic | pending |
-| main_dc_negative | 0.22 to 0.28 | typ 0.270, slow_cold 0.273, fast_hot stops at 50.5 ns | schematic | pending |
-| power | <= 60 mW at typ | 42.3 mW | schematic | met |
-| int1_psrr | >= 40 dB | typ 40.3 dB, slow_cold 41.3 dB, fast_hot stops at 86 ns | schematic | pending |
-| int1_dc_gain | >= 40 dB | 47.6 to 50.6 dB | schematic | met |
-| cmfb_phase_margin | >= 45 deg | 53.3 to 58.3 deg | schematic | met |
-| bias_phase_margin | >= 45 deg | 47.8 to 48.3 deg | schematic | met |
-| bias_startup | <= 60 ns | 53.2 to 61.7 ns (slow_cold over) | schematic | pending |
-| powerdown_current | <= 5 uA at fast_hot | 4.95 uA | schematic | met |
-| core_delay | <= 125 ps, extracted | 79.5 to 100.9 ps (schematic, window running) | schematic | met on the schematic; extraction pending with the drawn core |
-| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.730, slow_cold 0.727, fast_hot stops at 51 ns | schematic | pending |
+| main_sine | >= 40 dB at typ | 52.9 dB | schematic | met |
+| npn_vce | <= 1.5 V at 3.6 V | not measured: every wake run stops at 266 to 304 ns | schematic | pending |
+| wake_density | 0.72 to 0.78 | not measured: every wake run stops after the counted window | schematic | pending |
+| density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.734 to 0.766, slow_cold 0.719 to 0.750, fast_hot samples stop at 32 to 101 ns | schematic | pending |
+| main_dc_negative | 0.22 to 0.28 | typ 0.246, slow_cold 0.266, fast_hot stops at 60 ns | schematic | pending |
+| power | <= 60 mW at typ | 42.1 mW | schematic | met |
+| int1_psrr | >= 40 dB | slow_cold 34.6 dB, typ stops at 46 ns, fast_hot at 30 ns | schematic | pending |
+| int1_dc_gain | >= 40 dB | operating point fails at typ and fast_hot in the clean-clone run (the overload operating point); 50.4 dB at slow_cold | schematic | failed |
+| cmfb_phase_margin | >= 45 deg | as int1_dc_gain; 58.5 deg at slow_cold | schematic | failed |
+| bias_phase_margin | >= 45 deg | 68.3 to 83.1 deg | schematic | met |
+| bias_startup | <= 60 ns | 37.5 to 42.1 ns | schematic | met |
+| powerdown_current | <= 5 uA at fast_hot | 2.05 uA | schematic | met |
+| core_delay | <= 125 ps, extracted | 75.0 to 98.7 ps (schematic, window running) | schematic | met on the schematic; extraction pending with the drawn core |
+| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.754, slow_cold 0.738, fast_hot stops at 38 ns | schematic | pending |
 | model_sndr, model_density_match | 46 dB, 0.02 | no model yet | model | pending |
 | sequencer rows | 0 failures, 0 unknown, no violations, slack >= 0 | no bench or flow yet | logic | pending |
 
-The runs that give no figure stop with "timestep too small": every fast_hot whole-loop run during
-start-up, one typ mismatch sample, and every wake run during its overload and clock stop. These
-rows stay open until each stop is traced to its circuit cause; they are not counted as met.
+The runs that give no figure stop with "timestep too small": every fast_hot whole-loop run and the
+typ psrr run during start-up, and every wake run during its overload or clock stop. These rows
+stay open until each stop is traced to its circuit cause; they are not counted as met.
 
 The whole-loop testbenches run with a 10 ps step limit (see the design notes). In that run the
-typ loop_sine deck took 2703 s of CPU time for 1312 clocks (2.06 s a clock), and the nominal
-typ loop_dc deck 952 s for 544 clocks (1.75 s a clock), with eight runs sharing the machine. The
-29 whole-loop runs added up to 28,757 s. `.ci/run` took 4021 s (67 minutes) on 8 cores and ended
-in SIGNOFF OPEN; an earlier clean-clone run of the same circuits took 4185 s with the same
-figures. A 2-core machine would need about four hours for the same runs, well over the
-120-minute CI limit, so CPU time per run must come down before CI can run on 2 cores.
+typ loop_sine deck took 1687 s of CPU time for 1312 clocks (1.29 s a clock), and the nominal typ
+loop_dc deck 516 s for 544 clocks (0.95 s a clock), with eight runs sharing the machine. The 29
+whole-loop runs added up to 17,706 s, with every fast_hot run and two psrr runs stopped early;
+loop_dc took 8460 s in 19 runs, wake 6626 s in 6, psrr 932 s in 3 and loop_sine 1687 s.
+A clean-clone `.ci/run` of this revision took 2840 s (47 minutes) on 8 cores and ended in SIGNOFF FAIL on int1_dc_gain and cmfb_phase_margin, so it has not landed. With every run finishing, the
+total would be near 22,000 s, which a 2-core machine would need about three hours for, so CPU
+time per run must still come down before CI fits a 2-core machine.
 
 
 ## Pins
@@ -96,6 +97,34 @@ The tests build everything from source and run the project's own tests (measurem
 
 CI (`.ci/run`) installs what it uses, runs `make test`, and then `signoff run` on each
 configuration in `signoff/`.
+
+Two longer runs stay outside CI and keep every log in `build/`, failures too:
+
+    make crossed     # each block's shortest testbench at the crossed corners
+    make mismatch    # loop_dc at half of full scale, 30 fixed seeds at typ
+
+## Crossed corners
+
+`make crossed` runs `int1_ac`, `bias`, `pd` and `core_delay` once at corners that the supply and
+temperature ranges allow beyond the three locked ones. Figures from the run of 2026-12-20 on the
+schematic.
+
+| Corner | MOS, passives, npn | VCC, temperature | int1_ac | bias | pd | core_delay |
+|---|---|---|---|---|---|---|
+| ss_cold_high | ss, wcs, wcs | 3.6 V, -40 C | operating point fails | 61.4 ns (over 60), 79.1 deg | 2.37 uA | 96.3 ps |
+| ff_hot_low | ff, bcs, bcs | 3.0 V, 85 C | 47.0 dB, 53.4 deg | 42.6 ns, 71.5 deg | 1.49 uA | 76.8 ps |
+| ff_cold_low | ff, bcs, bcs | 3.0 V, -40 C | operating point fails | 35.4 ns, 71.3 deg | 1.87 uA | 74.1 ps |
+| passives_slow | tt, wcs, bcs | 3.3 V, 27 C | 50.7 dB, 56.3 deg | 70.6 ns (over 60), 76.4 deg | 1.80 uA | 89.8 ps |
+| passives_fast | tt, bcs, wcs | 3.3 V, 27 C | operating point fails | 27.6 ns, 70.3 deg | 1.81 uA | 84.2 ps |
+
+The failures are in `signoff/pending`. The `int1_ac` operating point fails at three of the cold or
+fast-npn corners, so neither its gain nor its CMFB margin is known there. That run came before
+`int1_ac` started the bias cell's DC solution from a .nodeset; rerun with it, ff_cold_low still
+fails, and ss_cold_high and passives_fast were not rerun.
+
+## Mismatch
+
+`make mismatch` has not been run on this revision; its results go here when it has.
 
 ## Sign-off
 
