@@ -14,11 +14,9 @@ Bias distribution
 
 The bias cell sources one 100 uA line into each consumer. The consumer sinks it into its own
 degenerated hv-nmos reference and mirrors its tails from that device, so every block can be
-run on its own bench from the same line. The ib lines carry the PTAT current. They carry no
-current until ``en_core`` is high, so every tail in the macro starts together, and each is
-pulled to ground by ``en_core_b`` at the bias cell's output. ``iz_dac`` carries I_Z, which is
-flat over temperature, and flows whenever ``en_bias`` is high, so the DAC can precharge its
-reference before ``core_en``.
+run on its own bench from the same line. The lines carry no current until ``en_core`` is high,
+so every tail in the macro starts together. ``iz_dac`` carries I_Z, which is flat over
+temperature, and all other lines carry the PTAT current.
 
 CM references ``vcm1`` and ``vcm2`` come from the bias cell as low-impedance levels that follow
 VCC. They are valid from ``en_bias`` on and carry no divider current in power-down.

@@ -25,98 +25,6 @@ time constant is k2/k1 Ts = ((a + b)/2 + 1) Ts, which is 1.5 Ts (750 ps) for the
 [Ts/4, 3Ts/4]. The zero is the sum of tau_z1 = 2 Rz1 C1 and tau_z2 = 2 Rz2 C2, and excess delay
 in the gm stages adds to the sum that the loop needs.
 
-Bias cell
----------
-
-The bias cell is a current-mode bandgap. Six Nx=1 npn diodes at node a face 48 Nx=1 diodes at
-node c8, so R1 carries Delta-Vbe = VT ln 8 (54 mV, 10 uA at typ) and R2 and R3 add Vbe/R to each
-branch. The sources M1 and M2 feed a and b, and the amplifier holds a equal to b, which gives
-each branch about 40 uA of PTAT plus Vbe/R current. Three copies of the branch source (MZ1 to
-MZ3) make I_Z, and ten Nx=6 copies of the unit side make the 100 uA PTAT reference on vgl.
-
-The amplifier is a pmos pair (M3, M4) on a degenerated nmos mirror (M6, M7). Its tail MT is a
-copy of the branch source on vgz, so the amplifier current follows the core and not VCC. The
-output stage M8 drives the diode M9, and vgz sets every source in the cell. M8 and R8 are a
-scaled copy of one mirror half, so x sits at n1 at every corner and the amplifier has no
-systematic offset. The wells of the pair are tied to the tail node. With the wells at VCC, the
-drain-to-well capacitance of M4 put supply ripple straight on x (3.5 mV at x for 50 mV at
-10 MHz). C1 at x sets the dominant pole, and RZ places a zero near 34 MHz.
-
-We start the cell without overshoot by lifting x to its operating level and letting the loop
-finish. The start node alive is held low in power-down. After en_bias, and until the PTAT line
-draws current through M12, M14 feeds M55, a copy of M8 and R8, and the follower M58 lifts x to
-the level of M55. M58 can only source current, so a kick level below the operating point never
-holds the loop back. The kick ends when M12 pulls alive high. A core with no current has no PTAT
-line, so alive stays low and the kick stays on.
-
-The ib lines mirror vgl through cascodes on vcasc, which stays at VCC until en_core, and each
-line is pulled to ground by en_core_b at its output. The iz_dac cascode gate vcasz is made from
-en_bias on, so I_Z flows as soon as the core runs and the DAC reference can be precharged before
-core_en. With en_bias low, every source in the cell has its gate at VCC and x, nr, nc and alive
-are held at ground, so no path is left from VCC to ground.
-
-Results
-~~~~~~~
-
-Figures from ``signoff sim signoff/dahl.toml bias`` on the schematic, nominal (no mismatch).
-settle_ns is the later of the enable and supply-ramp cases. iz_ripple_pct is the movement of I_Z
-for 50 mV of 10 MHz on VCC, from an ac run.
-
-==================  =========  =========  =========
-Figure              typ        slow_cold  fast_hot
-==================  =========  =========  =========
-settle_ns           37.5       42.1       40.9
-pm_deg              73.4       83.1       68.3
-unity gain, MHz     15.1       17.3       13.4
-DC loop gain, dB    39.1       43.4       27.9
-ib_ua               100.8      70.8       134.6
-iz_ua               102.0      93.9       109.8
-iz_ripple_pct       0.19       0.36       0.16
-vcm1 drop, V        0.946      0.957      0.933
-vcm2 drop, V        0.901      0.910      0.891
-cell current, mA    1.41       1.16       1.69
-power-down, nA      28.8       20.6       44.2
-==================  =========  =========  =========
-
-The ripple figure misses its 0.1% aim. At 10 MHz the loop gain is only a few dB, so the loop
-does little against what still reaches a and b. The DC loop gain is lowest at fast_hot, where
-the pair has the least drain-source headroom (about 0.37 V on M3).
-
-Mismatch
-~~~~~~~~
-
-Every matched device is its own instance (no m>1 copies and one Nx per npn instance), because the
-kit gives each instance one draw. We sized the cell on 40 seeds of its operating point at typ,
-switching the mismatch of one group on at a time. On a slightly earlier sizing with the same core
-and pair, the I_Z sigma split as below. The final cell gives 1.02% sigma on 40 seeds of the
-operating point alone.
-
-=====================================  ===============
-Group                                  I_Z sigma
-=====================================  ===============
-npn core, 6 against 48 units           0.68%
-amplifier pair M3, M4                  0.45%
-nmos mirror M6, M7 with R6, R7         0.44%
-branch sources M1, M2 with RS1, RS2    0.29%
-R1 to R3                               0.12%
-I_Z sources MZ1 to MZ3                 0.10%
-=====================================  ===============
-
-The ``bias`` testbench draws its samples over the whole deck, so its seeds give other draws than
-the operating-point runs. It reads higher, and over the 1.2% budget:
-
-==============================  ==========  ==========  ==================
-Run at typ                      I_Z sigma   ib sigma    settle_ns
-==============================  ==========  ==========  ==================
-``bias``, 8 samples             1.43%       9.9%        36.0 to 40.7
-``bias``, 24 samples            1.28%       9.1%        36.0 to 52.8
-operating point, 40 seeds       1.02%       7.4%        not run
-==============================  ==========  ==========  ==================
-
-The PTAT lines spread far more than I_Z, because each line copies the unit side's Vbe with ten
-Nx=6 instances, and every instance adds its own 10% area draw. Eight samples of the first
-circuit, with two Nx=10 copies, gave about 19%.
-
 Failures
 --------
 
@@ -217,8 +125,8 @@ Step limit of the whole-loop testbenches
     time, some 105 minutes of the 120 that CI has on 8 cores, so the 10 ps limit stays and these
     stops are open items to trace to their circuit cause.
 
-    One nominal typ ``loop_dc`` run was repeated with 20 ps and 50 ps limits on the present
-    circuit (before the bias cell's rework). 10, 20 and 50 ps gave the same count (density
+    One nominal typ ``loop_dc`` run was repeated with 20 ps and 50 ps limits on an earlier
+    revision of this circuit. 10, 20 and 50 ps gave the same count (density
     0.7266) in 664, 494 and 463 s of CPU time, the 10 ps run with more runs sharing the machine.
     No 2 ps run of this circuit was made, so the limit stays at 10 ps until the study is repeated
     against 2 ps on the final circuit.
@@ -242,7 +150,7 @@ Start-up stops at fast_hot
 
 Loop testbenches in the sequencer's order
     We moved core_en 40 ns after bias_en and the reset release to 71 ns, to count from 103 ns and
-    save 15% of each run. With the bias cell's I_Z line now live from bias_en, the present DAC,
+    save 15% of each run. With the reworked bias cell's I_Z line live from bias_en, the present DAC,
     whose tails have no switch of their own, drew its 0.8 mA from x1 before core_en, through the
     reset ties from vcm1, and pulled vcm1 0.1 V down; x1 then started 0.24 V under vcm1 at the
     release. The testbenches keep core_en with bias_en and the release at 110 ns until the DAC's
@@ -347,44 +255,57 @@ Input pair operating point at slow_cold
 Bias and control
 ~~~~~~~~~~~~~~~~
 
-Bias cell's operating point in int1_ac
-    With the reworked bias cell, the first clean-clone run lost int1_dc_gain and cmfb_phase_margin
-    at typ and fast_hot: the DC solver failed through gmin and source stepping in ``int1_ac``, while
-    the ``bias`` testbench itself converges. A 300 ns start-up transient of the same deck at typ
-    brings the cell to its operating point, and a .nodeset of the cell's named nodes from that
-    transient (VCC-referenced nodes taken from VCC) lets ``int1_ac`` converge at all three corners,
-    with figures close to those of the earlier bias cell (47.3 to 50.4 dB, 53.4 to 58.5 deg). A
-    second DC solution of the cell is not ruled out; it is listed in signoff/pending. In the next
-    clean-clone run the first operating point converged, but the later one for the overload
-    figure still failed at typ and fast_hot, which voids those runs, so this fix is not enough.
+Reworked bias cell not adopted
+    A reworked cell was built for findings 23 to 25: six Nx=1 npn diodes at node a against 48
+    Nx=1 diodes in series with R1, a pmos amplifier pair whose tail copies the branch source, a
+    degenerated nmos mirror with a scaled copy in the output stage so the amplifier has no
+    systematic offset, the pair's wells on the tail node, a nulling resistor, and a start node
+    held low in power-down that lets a follower lift x to the level of an output-stage replica
+    until the PTAT line draws current. Every matched device is its own instance. On the
+    ``bias`` testbench it settled in 37.5, 42.1 and 40.9 ns (typ, slow_cold, fast_hot) with 73,
+    83 and 68 deg of margin, moved I_Z by 0.19% at typ for 50 mV of 10 MHz on VCC, and drew
+    29 nA in power-down. I_Z sigma read 1.43% on 8 and 1.28% on 24 samples at typ, and 1.02% on
+    40 seeds of the operating point alone, over the 1.2% budget. The PTAT lines spread 9.1%,
+    because each line copies the unit side through ten Nx=6 instances with their own area draws.
+
+    In ``int1_ac`` the DC solver does not find the operating point with this cell at fast_hot,
+    ss_cold_high, ff_cold_low and passives_fast, and which corners fail changes with any small
+    change of the testbench (a .nodeset on the cell's nodes, the input sources, solver and
+    stepping options). Every run that converges at a corner lands on the same solution. With
+    self-heating switched off in integrator1's npn devices, a diagnosis only, the cold corners
+    converge, so Newton runs away thermally as it did with the Nx=1 copies of the first bias
+    core. Two clean-clone runs of the whole sign-off lost int1_dc_gain and cmfb_phase_margin at
+    typ and fast_hot this way, so the earlier cell stays in the macro. It converges in
+    ``int1_ac`` at the three locked corners, and fails at ss_cold_high and ff_cold_low.
 
 Brokaw core replaced
     The first Brokaw-type core latched into saturation at start-up, needed nodesets to converge
     and took 148 ns to settle. It is replaced by a current-mode bandgap: an amplifier forces
-    equal voltages on a 1:8 pair of npn diodes, each node with a resistor to ground. Its first
-    version fed the amplifier's tail from VCC through a resistor, which the revision below
-    replaced. The PTAT line copies use Nx=5 or more, because Nx=1 copies ran away thermally
-    during Newton steps.
+    equal voltages on a 1:8 pair of npn diodes, each node with a resistor to ground. This
+    version, which the macro still uses, feeds the amplifier's tail from VCC through a resistor.
+    The PTAT line copies use Nx=5 or more, because Nx=1 copies ran away
+    thermally during Newton steps. The seven entries that follow were met in the reworked cell
+    described above.
 
-Bias loop too slow with large devices
+Bias loop too slow with large devices (reworked cell)
     Sized for matching alone (branch sources 10u/2u, pair 80u/2u, M8 four times the mirror
     half), the loop had 1 deg of margin at 17 MHz, because the gates on vgz and the amplifier's
     own nodes put poles near 25 MHz. Only the matched sources stay at 5u/1u, with longer
     resistors for their matching. The tail, M9 and M52 are small, M8 is 12u/1u, and the pair is
     40u/2u. The margin is now 68 deg or more at every corner.
 
-Nulling zero below the unity-gain frequency
+Nulling zero below the unity-gain frequency (reworked cell)
     C1 of 0.6 pF with a 31 kohm RZ gave 71 deg of margin at 12.5 MHz, but the zero sat below the
     crossover and left a slow doublet, and the lines took 144 ns to settle. A smaller C1 with the
     zero near 24 MHz flattened the loop gain above the zero, so the gain margin fell to about
     6 dB and the core rang at 65 MHz. RZ is now 7.8 kohm with C1 at 0.6 pF.
 
-Start-up sensed on vgz locked in a resistor-only state
+Start-up sensed on vgz locked in a resistor-only state (reworked cell)
     With the kick ended by a copy of the branch current, the core settled with both npn sides
     off, a = b = 0.28 V and 12 uA in each branch through R2 and R3. The kick now ends on the PTAT
     line (M12 on vgl), which carries no current in that state.
 
-Kick into x overshot
+Kick into x overshot (reworked cell)
     A pmos from VCC into x drove x to 2.3 V before vgz moved, so the lines rose to 150% to 300%
     and the amplifier, whose mirror node then met its tail node, took 30 ns to recover. A kick
     from two diodes below VCC was too low at slow_cold. An nmos switch from an M8 replica pulled x
@@ -392,20 +313,28 @@ Kick into x overshot
     0.7 V.
     The follower M58 from an M8 replica lifts x to its level and never pulls it down.
 
-x precharged in power-down drew current
+x precharged in power-down drew current (reworked cell)
     With x held near 1.4 V in power-down, M4 conducted from x into the tail node and M3 fed the
     nmos mirror, for 3.2 uA with en_bias low. x is held at ground in power-down, and the kick
     lifts it once en_bias is high.
 
-Start node followed the supply ramp
+Start node followed the supply ramp (reworked cell)
     With a 0.3u/50u pull-down on alive, the 20 ns VCC ramp coupled alive up to 2 V, which ended
     the kick before the core ran and gave 65 to 90 ns of settling after the ramp. The pull-down
     is 0.6u/30u and the PTAT sense M12 is 4u/0.5u.
 
-I_Z moved with the supply
+I_Z moved with the supply (reworked cell)
     I_Z moved by 0.15% for 50 mV at DC, because MZ1 to MZ3 had 0.31 V across them under the
     cascode. M39 is now 40u wide, and the DC figure is 0.03%. At 10 MHz most of the ripple came
     through the pair's wells (see above).
+
+Overload operating points in int1_ac
+    The overload figure came from two more operating points, with the inputs at VCC - 0.7 V and
+    VCC - 1.3 V. Those DC solutions failed at corners where the balanced one converged, and a DC
+    sweep of the differential input failed at its second point. ``int1_ac`` now ramps one
+    differential source to +0.6 V and then -0.6 V in a transient from the balanced operating
+    point, holds each level for 200 ns, and reads the worst Vce of both integrators' pairs over
+    the last 100 ns of each hold (1.442, 1.445 and 1.460 V at typ, fast_hot and slow_cold).
 
 Level shifter current without vddd
     With vddd absent, a plain weak pull on each latch node left both nodes high, and the output

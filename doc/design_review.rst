@@ -192,21 +192,22 @@ item is in ``signoff/pending``.
    * - 23
      - Mismatch is three times its budget
      - blocks density_half_fs
-     - Bias core of 6 against 48 Nx=1 units, pair 40u/2u, degenerated mirror, every matched
-       device its own instance: I_Z sigma 1.43% on 8 and 1.28% on 24 ``bias`` samples at typ, over
-       the 1.2% budget. Pending: the bias core's margin, DAC switches and integrator1 resistors
+     - pending: the reworked bias cell (I_Z sigma 1.28% on 24 ``bias`` samples at typ) is not
+       adopted because its operating point fails in ``int1_ac`` (design notes); DAC switches and
+       integrator1 resistors are not resized yet
      - ``loop_dc`` with 4 samples at every corner
    * - 24
      - Supply ripple moves full scale through the bias amplifier's resistor tail
      - blocks int1_psrr
-     - Amplifier tail mirrored from the core, pair wells on the tail node: I_Z moves 0.19% at typ
-       for 50 mV at 10 MHz (``bias`` iz_ripple_pct). ``psrr`` not rerun yet
+     - pending: the mirrored pmos tail is built in the reworked bias cell, which is not adopted
+       (design notes); the cell in use moves I_Z by 0.36% at typ for 50 mV at 10 MHz (``bias``
+       iz_ripple_pct)
      - ``psrr`` at every corner
    * - 25
      - Bias start-up is slow and rings
      - blocks bias_startup
-     - Start node held low in power-down, follower kick to the level of an M8 replica, nulling
-       resistor: settle_ns 37.5 to 42.1 ns, pm_deg 68 to 83 deg
+     - pending: the reworked bias cell (settle_ns 37.5 to 42.1 ns, pm_deg 68 to 83 deg) is not
+       adopted (design notes); the cell in use settles in 53.2 to 61.7 ns
      - ``bias`` at every corner
    * - 26
      - Clock generator Vce over 1.5 V at 3.6 V
@@ -217,8 +218,7 @@ item is in ``signoff/pending``.
    * - 27
      - Power-down current has no margin
      - risks powerdown_current
-     - ib lines pulled down by en_core_b in the bias cell. Pending: the switched pull-up and the
-       pull-downs in the other cells
+     - pending: ib pull-downs at every mirror and the switched pull-up are not built yet
      - ``pd`` at fast_hot
    * - 28
      - The SNDR reading is 2.5 dB low
@@ -229,7 +229,7 @@ item is in ``signoff/pending``.
    * - 29
      - The schematics are grids of devices joined by labels
      - costs review and debug time
-     - bias redrawn. Pending: every other cell
+     - pending: no cell in use is redrawn yet
      - read at the next review
    * - 30
      - CI does not fit a 2-core machine

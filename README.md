@@ -111,16 +111,16 @@ schematic.
 
 | Corner | MOS, passives, npn | VCC, temperature | int1_ac | bias | pd | core_delay |
 |---|---|---|---|---|---|---|
-| ss_cold_high | ss, wcs, wcs | 3.6 V, -40 C | operating point fails | 61.4 ns (over 60), 79.1 deg | 2.37 uA | 96.3 ps |
-| ff_hot_low | ff, bcs, bcs | 3.0 V, 85 C | 47.0 dB, 53.4 deg | 42.6 ns, 71.5 deg | 1.49 uA | 76.8 ps |
-| ff_cold_low | ff, bcs, bcs | 3.0 V, -40 C | operating point fails | 35.4 ns, 71.3 deg | 1.87 uA | 74.1 ps |
-| passives_slow | tt, wcs, bcs | 3.3 V, 27 C | 50.7 dB, 56.3 deg | 70.6 ns (over 60), 76.4 deg | 1.80 uA | 89.8 ps |
-| passives_fast | tt, bcs, wcs | 3.3 V, 27 C | operating point fails | 27.6 ns, 70.3 deg | 1.81 uA | 84.2 ps |
+| ss_cold_high | ss, wcs, wcs | 3.6 V, -40 C | operating point fails | 80.4 ns (over 60), 42.0 deg (under 45) | 2.35 uA | 96.3 ps |
+| ff_hot_low | ff, bcs, bcs | 3.0 V, 85 C | 47.1 dB, 53.5 deg | 52.1 ns, 53.5 deg | 2.59 uA | 76.8 ps |
+| ff_cold_low | ff, bcs, bcs | 3.0 V, -40 C | operating point fails | 49.1 ns, 43.6 deg (under 45) | 1.84 uA | 74.1 ps |
+| passives_slow | tt, wcs, bcs | 3.3 V, 27 C | 50.9 dB, 56.1 deg | 60.7 ns (over 60), 46.3 deg | 2.01 uA | 89.8 ps |
+| passives_fast | tt, bcs, wcs | 3.3 V, 27 C | 46.3 dB, 55.6 deg | 53.6 ns, 49.4 deg | 1.98 uA | 84.2 ps |
 
-The failures are in `signoff/pending`. The `int1_ac` operating point fails at three of the cold or
-fast-npn corners, so neither its gain nor its CMFB margin is known there. That run came before
-`int1_ac` started the bias cell's DC solution from a .nodeset; rerun with it, ff_cold_low still
-fails, and ss_cold_high and passives_fast were not rerun.
+The failures are in `signoff/pending`. The `int1_ac` operating point fails at both cold crossings,
+so neither the gain nor the CMFB margin is known there. `core_delay` feeds the core from bench
+currents, so its column comes from the same testbench as the locked rows and does not use the
+bias cell.
 
 ## Mismatch
 
