@@ -230,6 +230,29 @@ First integrator's I_Z replica, first attempt
     typ read 1.9 mV sigma against 2.4 mV; two seeds failed their operating point in the bias core.
     The integrator is not changed yet.
 
+Current that x1 lacks in reset
+    A start-up testbench with the bias cell, both integrators, the reset released at 110 ns and
+    two dump devices drawing 0.4 mA each from I_Z in place of the DAC (no clock, nominal) shows
+    where the current goes. The ties to vcm1 carry only 27 to 37 uA a side, all that vcm1 can
+    source, and the low clamps carry the rest: 871 uA a side at 60 ns at fast_hot and 696 uA at
+    80 ns at slow_cold. Their level follows vcm1, so x1 and vcm1 fall together, vcm1 to
+    VCC - 1.39 V (fast_hot) and VCC - 1.31 V (slow_cold) at 100 ns. The loads' bias arrives late:
+    at slow_cold the replica carries 393 of its final 508 uA at 109 ns, and its gate node, about
+    19 pF by its slew, settles near 140 ns. After the release the trims must carry 1.19 (fast_hot)
+    to 1.48 (slow_cold) times the replica's ratio, against the 1.25 that the reset hold gives.
+
+    Four changes inside integrator1 were tried on that testbench, none within 20 mV of vcm1 at
+    the release. Without the ties to vcm1 and the CMFB's hold, x1 sat on its low clamps, 0.33 to
+    0.39 V under vcm1 at the release. In ``loop_dc`` that version read 0.750 at slow_cold (also at
+    49.5% duty) and 0.758 at fast_hot with 49.5% duty, while the fast_hot run at 50% duty stopped
+    at 52.5 ns in the clock generator. Three times the CMFB tail current in reset reached only
+    10 mV/ns, because the CMFB's input devices limit the pull-down. A wide degenerated pair beside
+    the CMFB in reset slewed at 28 mV/ns but overshot by 0.43 V at fast_hot, and with its own
+    mirror it still missed by 0.21 to 0.26 V; switching its 200 uA tail at the release pulled the
+    ib line down for 10 to 20 ns. The settled start needs the load bias settled before the
+    release and a reset hold level that follows the DAC's I_Z share, which is an I_Z leg in the
+    load replica and another I_Z output of the bias cell. integrator1 is unchanged.
+
 Integrators
 ~~~~~~~~~~~
 
