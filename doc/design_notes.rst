@@ -359,6 +359,15 @@ Overload operating points in int1_ac
     point, holds each level for 200 ns, and reads the worst Vce of both integrators' pairs over
     the last 100 ns of each hold (1.442, 1.445 and 1.460 V at typ, fast_hot and slow_cold).
 
+Power-down current over 5 uA at fast_hot
+    After the clock generator and flip-flop level changes, ``pd`` read 5.04 uA at fast_hot in the
+    clean-clone run (4.95 uA before). A copy of the testbench with a sense source in each block's
+    supply gave 2.52 uA in the output buffer, 1.08 uA in the core, 0.83 uA in the clock
+    generator, 0.42 uA in integrator1, 0.18 uA in integrator2 and 6 nA in the bias cell. The ib
+    lines floated in power-down on the leakage of their off cascodes, and the consumers' tails
+    leaked from that level. Each line is now held at ground by en_core_b at the bias cell's
+    output (1u/0.5u), and ``pd`` reads 1.03 uA without vddd and 2.01 uA with it.
+
 Level shifter current without vddd
     With vddd absent, a plain weak pull on each latch node left both nodes high, and the output
     inverters drew 66 uA. One node now has a weak pull-up that is always on and the other an

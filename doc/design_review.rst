@@ -218,7 +218,8 @@ item is in ``signoff/pending``.
    * - 27
      - Power-down current has no margin
      - risks powerdown_current
-     - pending: ib pull-downs at every mirror and the switched pull-up are not built yet
+     - ib lines held at ground by en_core_b at the bias cell's output: ``pd`` 2.01 uA at fast_hot
+       (5.04 uA before). Pending: the switched pull-up
      - ``pd`` at fast_hot
    * - 28
      - The SNDR reading is 2.5 dB low

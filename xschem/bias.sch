@@ -435,3 +435,34 @@ C {devices/opin.sym} 600 3600 0 0 {name=p12 lab=ib_ff}
 C {devices/opin.sym} 800 3600 0 0 {name=p13 lab=ib_clk}
 C {devices/opin.sym} 1000 3600 0 0 {name=p14 lab=ib_buf}
 C {devices/opin.sym} 1200 3600 0 0 {name=p15 lab=iz_dac}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3900 0 0 {name=MD1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3870 0 1 {name=l300 lab=ib_int1}
+C {devices/lab_pin.sym} -20 3900 0 0 {name=l301 lab=en_core_b}
+C {devices/lab_pin.sym} 20 3900 0 1 {name=l302 lab=gnd}
+C {devices/lab_pin.sym} 20 3930 0 1 {name=l303 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 3900 0 0 {name=MD2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 3870 0 1 {name=l304 lab=ib_int2}
+C {devices/lab_pin.sym} 180 3900 0 0 {name=l305 lab=en_core_b}
+C {devices/lab_pin.sym} 220 3900 0 1 {name=l306 lab=gnd}
+C {devices/lab_pin.sym} 220 3930 0 1 {name=l307 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3900 0 0 {name=MD3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 3870 0 1 {name=l308 lab=ib_cmp}
+C {devices/lab_pin.sym} 380 3900 0 0 {name=l309 lab=en_core_b}
+C {devices/lab_pin.sym} 420 3900 0 1 {name=l310 lab=gnd}
+C {devices/lab_pin.sym} 420 3930 0 1 {name=l311 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 3900 0 0 {name=MD4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 3870 0 1 {name=l312 lab=ib_ff}
+C {devices/lab_pin.sym} 580 3900 0 0 {name=l313 lab=en_core_b}
+C {devices/lab_pin.sym} 620 3900 0 1 {name=l314 lab=gnd}
+C {devices/lab_pin.sym} 620 3930 0 1 {name=l315 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 3900 0 0 {name=MD5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 3870 0 1 {name=l316 lab=ib_clk}
+C {devices/lab_pin.sym} 780 3900 0 0 {name=l317 lab=en_core_b}
+C {devices/lab_pin.sym} 820 3900 0 1 {name=l318 lab=gnd}
+C {devices/lab_pin.sym} 820 3930 0 1 {name=l319 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 3900 0 0 {name=MD6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 3870 0 1 {name=l320 lab=ib_buf}
+C {devices/lab_pin.sym} 980 3900 0 0 {name=l321 lab=en_core_b}
+C {devices/lab_pin.sym} 1020 3900 0 1 {name=l322 lab=gnd}
+C {devices/lab_pin.sym} 1020 3930 0 1 {name=l323 lab=gnd}
+T {ib lines held low until en_core: floating lines let the consumers' tails leak about 4 uA at fast_hot} 0 3980 0 0 0.2 0.2 {}

@@ -26,40 +26,40 @@ down between bursts and wakes it in a bounded time.
 
 Figures from one whole `signoff run signoff/dahl.toml` of this revision's circuits, run by
 `.ci/run` on a clean clone on 2026-12-20, on the schematic (no block is drawn yet), at the corner
-named. No figure comes from the loop model, which is not built yet. Open items and their reasons
+named, except where a row names another run. No figure comes from the loop model, which is not built yet. Open items and their reasons
 are in `signoff/pending`.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| main_sine | >= 40 dB at typ | 52.9 dB | schematic | met |
-| npn_vce | <= 1.5 V at 3.6 V | not measured: every wake run stops at 266 to 304 ns | schematic | pending |
+| main_sine | >= 40 dB at typ | 54.3 dB | schematic | met |
+| npn_vce | <= 1.5 V at 3.6 V | not measured: every wake run stops at 268 to 304 ns | schematic | pending |
 | wake_density | 0.72 to 0.78 | not measured: every wake run stops after the counted window | schematic | pending |
-| density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.734 to 0.766, slow_cold 0.719 to 0.750, fast_hot samples stop at 32 to 101 ns | schematic | pending |
-| main_dc_negative | 0.22 to 0.28 | typ 0.246, slow_cold 0.266, fast_hot stops at 60 ns | schematic | pending |
-| power | <= 60 mW at typ | 42.1 mW | schematic | met |
-| int1_psrr | >= 40 dB | slow_cold 34.6 dB, typ stops at 46 ns, fast_hot at 30 ns | schematic | pending |
-| int1_dc_gain | >= 40 dB | operating point fails at typ and fast_hot in the clean-clone run (the overload operating point); 50.4 dB at slow_cold | schematic | failed |
-| cmfb_phase_margin | >= 45 deg | as int1_dc_gain; 58.5 deg at slow_cold | schematic | failed |
-| bias_phase_margin | >= 45 deg | 68.3 to 83.1 deg | schematic | met |
-| bias_startup | <= 60 ns | 37.5 to 42.1 ns | schematic | met |
-| powerdown_current | <= 5 uA at fast_hot | 2.05 uA | schematic | met |
+| density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.738 to 0.773, slow_cold 0.738 to 0.770, fast_hot samples stop at 45 to 67 ns | schematic | pending |
+| main_dc_negative | 0.22 to 0.28 | typ 0.246, slow_cold 0.250, fast_hot stops at 52.5 ns | schematic | pending |
+| power | <= 60 mW at typ | 41.6 mW | schematic | met |
+| int1_psrr | >= 40 dB | typ 46.8 dB, slow_cold 35.4 dB, fast_hot stops at 47 ns | schematic | pending |
+| int1_dc_gain | >= 40 dB | 47.6 to 50.6 dB | schematic | met |
+| cmfb_phase_margin | >= 45 deg | 53.3 to 58.3 deg | schematic | met |
+| bias_phase_margin | >= 45 deg | 47.8 to 48.3 deg | schematic | met |
+| bias_startup | <= 60 ns | 53.2 to 61.7 ns (slow_cold over) | schematic | pending |
+| powerdown_current | <= 5 uA at fast_hot | 2.01 uA (`signoff sim`, pd at fast_hot) | schematic | met |
 | core_delay | <= 125 ps, extracted | 75.0 to 98.7 ps (schematic, window running) | schematic | met on the schematic; extraction pending with the drawn core |
-| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.754, slow_cold 0.738, fast_hot stops at 38 ns | schematic | pending |
+| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.758, slow_cold 0.750, fast_hot stops at 65.5 ns | schematic | pending |
 | model_sndr, model_density_match | 46 dB, 0.02 | no model yet | model | pending |
 | sequencer rows | 0 failures, 0 unknown, no violations, slack >= 0 | no bench or flow yet | logic | pending |
 
-The runs that give no figure stop with "timestep too small": every fast_hot whole-loop run and the
-typ psrr run during start-up, and every wake run during its overload or clock stop. These rows
-stay open until each stop is traced to its circuit cause; they are not counted as met.
+The runs that give no figure stop with "timestep too small": every fast_hot whole-loop run during
+the start, and every wake run during its overload or clock stop. These rows stay open until each
+stop is traced to its circuit cause; they are not counted as met.
 
-The whole-loop testbenches run with a 10 ps step limit (see the design notes). In that run the
-typ loop_sine deck took 1687 s of CPU time for 1312 clocks (1.29 s a clock), and the nominal typ
-loop_dc deck 516 s for 544 clocks (0.95 s a clock), with eight runs sharing the machine. The 29
-whole-loop runs added up to 17,706 s, with every fast_hot run and two psrr runs stopped early;
-loop_dc took 8460 s in 19 runs, wake 6626 s in 6, psrr 932 s in 3 and loop_sine 1687 s.
-A clean-clone `.ci/run` of this revision took 2840 s (47 minutes) on 8 cores and ended in SIGNOFF FAIL on int1_dc_gain and cmfb_phase_margin, so it has not landed. With every run finishing, the
-total would be near 22,000 s, which a 2-core machine would need about three hours for, so CPU
-time per run must still come down before CI fits a 2-core machine.
+The whole-loop testbenches run with a 10 ps step limit (see the design notes). In the clean-clone
+run the typ loop_sine deck took 1660 s of CPU time for 1312 clocks (1.26 s a clock), and the
+nominal typ loop_dc deck 880 s for 544 clocks (1.62 s a clock), with the machine shared by other
+work. The 29 whole-loop runs added up to 20,504 s (loop_dc 10,321 s in 19 runs, wake 6171 s in 6,
+psrr 2353 s in 3, loop_sine 1660 s), with every fast_hot run stopped early. That `.ci/run` took
+2862 s (48 minutes) on 8 cores and ended in SIGNOFF FAIL on powerdown_current (5.04 uA), which the
+ib pull-downs in the bias cell then brought to 2.01 uA. A 2-core machine would need close to three
+hours for these runs, so CPU time per run must still come down before CI fits a 2-core machine.
 
 
 ## Pins
