@@ -219,7 +219,8 @@ item is in ``signoff/pending``.
      - Power-down current has no margin
      - risks powerdown_current
      - ib lines held at ground by en_core_b at the bias cell's output: ``pd`` 2.01 uA at fast_hot
-       (5.04 uA before). Pending: the switched pull-up
+       (5.04 uA before). Pending: the reset shifter's switched pull-up and per-block currents in
+       ``pd`` (pd_per_block)
      - ``pd`` at fast_hot
    * - 28
      - The SNDR reading is 2.5 dB low
