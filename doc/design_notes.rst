@@ -253,6 +253,21 @@ Current that x1 lacks in reset
     release and a reset hold level that follows the DAC's I_Z share, which is an I_Z leg in the
     load replica and another I_Z output of the bias cell. integrator1 is unchanged.
 
+DAC that sources its own common-mode current, first attempt
+    The DAC got a cascoded pmos source per side, mirrored from its own I_Z reference through a
+    200 uA leg, so its net CM current on x1 fell from about 0.4 mA to 2 to 3 uA a side, with its
+    full-scale current unchanged within 25 pA. Each source added 6 to 8 pA/rtHz at 10 MHz, about
+    the DAC's own noise (1.6% more input-referred noise at typ), and lowered the DAC's output
+    resistance from over 100 Mohm to about 1 to 9 Mohm a side. integrator1's loads then had to be
+    scaled to the tails alone (a scratch copy; with the loads unchanged x1 rose onto its high
+    clamps). On the start-up testbench x1's CM at 142 ns was +175, +295 and -47 mV from vcm1 at
+    typ, fast_hot and slow_cold (-183, +323 and -299 mV before), because integrator1's tails still
+    come up before its load bias and drag vcm1 to VCC - 1.0 to 1.25 V in reset, and the CM loop
+    overshoots by 0.2 to 0.3 V after the release. ``int1_ac`` read 49.6 to 53.6 dB and 46.2 to
+    48.4 deg. ``loop_dc`` at slow_cold read 0.746 and ran to its end, while fast_hot at 50% duty
+    still stopped at 50.5 ns with x1 0.49 V under the input and the tails at 464 uA against 12 uA
+    in the loads. The DAC is not changed. The next step is a load bias that leads the tails.
+
 Integrators
 ~~~~~~~~~~~
 
@@ -300,6 +315,17 @@ Reworked bias cell not adopted
     core. Two clean-clone runs of the whole sign-off lost int1_dc_gain and cmfb_phase_margin at
     typ and fast_hot this way, so the earlier cell stays in the macro. It converges in
     ``int1_ac`` at the three locked corners, and fails at ss_cold_high and ff_cold_low.
+
+    Further runs of ``int1_ac``'s operating point alone at all eight corners narrowed it without
+    a cause. The bias cell with the testbench's loads converges everywhere. Without the DAC
+    replica, or without integrator1, typ converges. With self-heating off in the two DAC replica
+    devices, whose bases sit 49 mV above their collectors at typ, six corners converge, and with
+    it off in the twelve clamp devices three fail. Nodesets on all 379 nodes taken from a
+    start-up transient, a transient operating point with a supply ramp and source stepping in
+    400 steps all failed at typ, so Newton fails near the solution itself. A DC sweep of VCC from
+    zero in 10 mV steps with the input CM following VCC solved every point at typ, which shows a
+    path but gives no operating point that the AC runs can use. On its own testbench a single
+    npn13G2 of Nx=1 needs gmin stepping at 85 C, so the kit's self-heating model takes part.
 
 Brokaw core replaced
     The first Brokaw-type core latched into saturation at start-up, needed nodesets to converge

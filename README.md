@@ -111,11 +111,11 @@ schematic.
 
 | Corner | MOS, passives, npn | VCC, temperature | int1_ac | bias | pd | core_delay |
 |---|---|---|---|---|---|---|
-| ss_cold_high | ss, wcs, wcs | 3.6 V, -40 C | operating point fails | 80.4 ns (over 60), 42.0 deg (under 45) | 2.35 uA | 96.3 ps |
-| ff_hot_low | ff, bcs, bcs | 3.0 V, 85 C | 47.1 dB, 53.5 deg | 52.1 ns, 53.5 deg | 2.59 uA | 76.8 ps |
-| ff_cold_low | ff, bcs, bcs | 3.0 V, -40 C | operating point fails | 49.1 ns, 43.6 deg (under 45) | 1.84 uA | 74.1 ps |
-| passives_slow | tt, wcs, bcs | 3.3 V, 27 C | 50.9 dB, 56.1 deg | 60.7 ns (over 60), 46.3 deg | 2.01 uA | 89.8 ps |
-| passives_fast | tt, bcs, wcs | 3.3 V, 27 C | 46.3 dB, 55.6 deg | 53.6 ns, 49.4 deg | 1.98 uA | 84.2 ps |
+| ss_cold_high | ss, wcs, wcs | 3.6 V, -40 C | operating point fails | 80.4 ns (over 60), 42.0 deg (under 45) | 2.36 uA | 96.3 ps |
+| ff_hot_low | ff, bcs, bcs | 3.0 V, 85 C | 47.1 dB, 53.5 deg | 52.1 ns, 53.5 deg | 1.44 uA | 76.8 ps |
+| ff_cold_low | ff, bcs, bcs | 3.0 V, -40 C | operating point fails | 49.1 ns, 43.6 deg (under 45) | 1.85 uA | 74.1 ps |
+| passives_slow | tt, wcs, bcs | 3.3 V, 27 C | 50.9 dB, 56.1 deg | 60.7 ns (over 60), 46.3 deg | 1.78 uA | 89.8 ps |
+| passives_fast | tt, bcs, wcs | 3.3 V, 27 C | 46.3 dB, 55.6 deg | 53.6 ns, 49.4 deg | 1.76 uA | 84.2 ps |
 
 The failures are in `signoff/pending`. The `int1_ac` operating point fails at both cold crossings,
 so neither the gain nor the CMFB margin is known there. `core_delay` feeds the core from bench
