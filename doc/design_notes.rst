@@ -268,6 +268,19 @@ DAC that sources its own common-mode current, first attempt
     still stopped at 50.5 ns with x1 0.49 V under the input and the tails at 464 uA against 12 uA
     in the loads. The DAC is not changed. The next step is a load bias that leads the tails.
 
+Load bias boosted ahead of the tails, first attempt
+    integrator1 got a start-up boost on load_bias: a sink on en_core, switched through a pmos
+    while a 1/16 copy of one load carries less than 0.8 of its share from an ib mirror, with a
+    small rst-gated device to start the comparison before ib comes up. On the start-up testbench
+    the loads then carried 224, 483 and 149 uA at 50 ns against tails of 138, 398 and 35 uA (typ,
+    fast_hot, slow_cold; 0, 5 and 0 uA before), and ``int1_ac`` was unchanged. vcm1 was still
+    dragged to VCC - 1.27 to 1.37 V between 60 and 100 ns, because the loads and trims held at
+    the replica's ratio stay just under the tails plus the DAC's share. ``loop_dc`` at fast_hot
+    still stopped at 51.5 ns (51.0 ns at 49.5% duty), now with x1 at VCC - 0.32 to 0.37 V near
+    its high clamp and the boost still drawing 576 uA, and ``pd`` rose from 2.01 to 2.18 uA.
+    integrator1 is not changed; a load bias that leads the tails helps only together with a
+    reset hold that follows the DAC's share.
+
 Integrators
 ~~~~~~~~~~~
 
