@@ -26,40 +26,40 @@ down between bursts and wakes it in a bounded time.
 
 Figures from one whole `signoff run signoff/dahl.toml` of this revision's circuits, run by
 `.ci/run` on a clean clone on 2026-12-20, on the schematic (no block is drawn yet), at the corner
-named, except where a row names another run. No figure comes from the loop model, which is not built yet. Open items and their reasons
+named. No figure comes from the loop model, which is not built yet. Open items and their reasons
 are in `signoff/pending`.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | main_sine | >= 40 dB at typ | 54.3 dB | schematic | met |
-| npn_vce | <= 1.5 V at 3.6 V | not measured: every wake run stops at 268 to 304 ns | schematic | pending |
+| npn_vce | <= 1.5 V at 3.6 V | not measured: every wake run stops at 276 to 304 ns | schematic | pending |
 | wake_density | 0.72 to 0.78 | not measured: every wake run stops after the counted window | schematic | pending |
-| density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.738 to 0.773, slow_cold 0.738 to 0.770, fast_hot samples stop at 45 to 67 ns | schematic | pending |
-| main_dc_negative | 0.22 to 0.28 | typ 0.246, slow_cold 0.250, fast_hot stops at 52.5 ns | schematic | pending |
+| density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.730 to 0.754, slow_cold 0.727 to 0.762, fast_hot samples stop at 51 to 112 ns | schematic | pending |
+| main_dc_negative | 0.22 to 0.28 | typ 0.246, slow_cold 0.250, fast_hot stops at 50.5 ns | schematic | pending |
 | power | <= 60 mW at typ | 41.6 mW | schematic | met |
-| int1_psrr | >= 40 dB | typ 46.8 dB, slow_cold 35.4 dB, fast_hot stops at 47 ns | schematic | pending |
+| int1_psrr | >= 40 dB | typ 48.5 dB, slow_cold 35.3 dB, fast_hot stops at 47 ns | schematic | pending |
 | int1_dc_gain | >= 40 dB | 47.6 to 50.6 dB | schematic | met |
 | cmfb_phase_margin | >= 45 deg | 53.3 to 58.3 deg | schematic | met |
 | bias_phase_margin | >= 45 deg | 47.8 to 48.3 deg | schematic | met |
-| bias_startup | <= 60 ns | 53.2 to 61.7 ns (slow_cold over) | schematic | pending |
-| powerdown_current | <= 5 uA at fast_hot | 2.01 uA (`signoff sim`, pd at fast_hot) | schematic | met |
+| bias_startup | <= 60 ns | 53.1 to 61.8 ns (slow_cold over) | schematic | pending |
+| powerdown_current | <= 5 uA at fast_hot | 2.01 uA | schematic | met |
 | core_delay | <= 125 ps, extracted | 75.0 to 98.7 ps (schematic, window running) | schematic | met on the schematic; extraction pending with the drawn core |
-| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.758, slow_cold 0.750, fast_hot stops at 65.5 ns | schematic | pending |
+| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.758, slow_cold 0.750, fast_hot 0.758 | schematic | met |
 | model_sndr, model_density_match | 46 dB, 0.02 | no model yet | model | pending |
 | sequencer rows | 0 failures, 0 unknown, no violations, slack >= 0 | no bench or flow yet | logic | pending |
 
-The runs that give no figure stop with "timestep too small": every fast_hot whole-loop run during
-the start, and every wake run during its overload or clock stop. These rows stay open until each
-stop is traced to its circuit cause; they are not counted as met.
+The runs that give no figure stop with "timestep too small": five of the six fast_hot loop_dc runs
+and the fast_hot psrr run during the start, and every wake run during its overload or clock stop.
+These rows stay open until each stop is traced to its circuit cause; they are not counted as met.
 
 The whole-loop testbenches run with a 10 ps step limit (see the design notes). In the clean-clone
-run the typ loop_sine deck took 1660 s of CPU time for 1312 clocks (1.26 s a clock), and the
-nominal typ loop_dc deck 880 s for 544 clocks (1.62 s a clock), with the machine shared by other
-work. The 29 whole-loop runs added up to 20,504 s (loop_dc 10,321 s in 19 runs, wake 6171 s in 6,
-psrr 2353 s in 3, loop_sine 1660 s), with every fast_hot run stopped early. That `.ci/run` took
-2862 s (48 minutes) on 8 cores and ended in SIGNOFF FAIL on powerdown_current (5.04 uA), which the
-ib pull-downs in the bias cell then brought to 2.01 uA. A 2-core machine would need close to three
-hours for these runs, so CPU time per run must still come down before CI fits a 2-core machine.
+run the typ loop_sine deck took 1849 s of CPU time for 1312 clocks (1.41 s a clock), and the
+nominal typ loop_dc deck 538 s for 544 clocks (0.99 s a clock), with the machine shared by other
+work. The 29 whole-loop runs added up to 19,828 s (loop_dc 9325 s in 19 runs, wake 7211 s in 6,
+psrr 1443 s in 3, loop_sine 1849 s), with five fast_hot runs stopped early. That `.ci/run` took
+2668 s (44 minutes) on 8 cores and ended in SIGNOFF OPEN. A 2-core machine would need close to
+three hours for these runs, so CPU time per run must still come down before CI fits a 2-core
+machine.
 
 
 ## Pins
