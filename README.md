@@ -53,13 +53,12 @@ and the fast_hot psrr run during the start, and every wake run during its overlo
 These rows stay open until each stop is traced to its circuit cause; they are not counted as met.
 
 The whole-loop testbenches run with a 10 ps step limit (see the design notes). In the clean-clone
-run the typ loop_sine deck took 1849 s of CPU time for 1312 clocks (1.41 s a clock), and the
-nominal typ loop_dc deck 538 s for 544 clocks (0.99 s a clock), with the machine shared by other
-work. The 29 whole-loop runs added up to 19,828 s (loop_dc 9325 s in 19 runs, wake 7211 s in 6,
-psrr 1443 s in 3, loop_sine 1849 s), with five fast_hot runs stopped early. That `.ci/run` took
-2668 s (44 minutes) on 8 cores and ended in SIGNOFF OPEN. A 2-core machine would need close to
-three hours for these runs, so CPU time per run must still come down before CI fits a 2-core
-machine.
+run the typ loop_sine deck took 1849 s of CPU time for 1312 clocks (1.41 s a clock), and the nominal
+typ loop_dc deck 538 s for 544 clocks (0.99 s a clock), with the machine shared by other work. The
+29 whole-loop runs added up to 19,828 s (loop_dc 9325 s in 19 runs, wake 7211 s in 6, psrr 1443 s in
+3, loop_sine 1849 s), with six fast_hot runs and every wake run stopped early. That `.ci/run` took
+2668 s (44 minutes) on 8 cores and ended in SIGNOFF OPEN. A 2-core machine would need close to three
+hours for these runs, so CPU time per run must still come down before CI fits a 2-core machine.
 
 
 ## Pins
