@@ -281,6 +281,30 @@ Load bias boosted ahead of the tails, first attempt
     integrator1 is not changed; a load bias that leads the tails helps only together with a
     reset hold that follows the DAC's share.
 
+Three start-up changes together, first attempt
+    The DAC's own CM sources, integrator1's loads scaled to the tails and the load-bias boost
+    above were tried together on a branch. With the replica's sink scaled with the loads, the
+    loads ran at 0.9 of a tail and the trims held at the replica level added 0.23, so x1 ended
+    272 mV (typ) and 339 mV (fast_hot) above vcm1 at 142 ns on the start-up testbench with the
+    real DAC, its clock held in dump. With the sink at 4/5 of a tail, the boost's copy at 1/16 of
+    the scaled load and its start device at 2.5 uA, x1's CM was 110, 55 and 152 mV under vcm1 at
+    142 ns (typ, fast_hot, slow_cold) and within 10 mV at 240 ns, and the boost drew under 20 nA
+    in operation. The rest comes from the DAC's pmos sources, which lag its tails because the
+    200 uA leg must first pull their gates (some 3 pF) through a threshold: at slow_cold they
+    were 55 uA a side short at 100 ns, and vcm1, which can source about 30 uA, was dragged to
+    VCC - 1.19 to 1.31 V and sprang back by 0.3 to 0.39 V at the release.
+
+    ``loop_dc`` (vin_fs 0.5, nominal) ran to its end at slow_cold (0.750 at 50% and 49.5% duty)
+    and typ (0.754 and 0.758), and ``int1_ac`` read 48.5 to 53.5 dB and 49.6 to 50.5 deg, ``pd``
+    2.01 uA at fast_hot. At fast_hot both duties stopped at 47.51 ns with "timestep too small"
+    named in the bias core's Q1. A trace of that deck to the stop found no node outside its range:
+    the bias core's nodes moved by 2 mV or less over the last 0.5 ns and x1's CM was 46 mV under
+    vcm1. The stop falls on a rising edge of the input clock, with the clock generator's input
+    stage moving at 13 V/ns and the comparator's el node falling 87 mV in the last 3.3 ps step,
+    so it points at the clock edge into the comparator. The macro is not changed yet; the next
+    steps are a DAC source mirror whose gates settle before its tails conduct, and the cause of
+    that stop.
+
 Integrators
 ~~~~~~~~~~~
 
