@@ -123,7 +123,20 @@ bias cell.
 
 ## Mismatch
 
-`make mismatch` has not been run on this revision; its results go here when it has.
+`make mismatch` ran `loop_dc` at half of full scale at typ with 30 fixed seeds on 2026-12-20, on
+the schematic of this revision. 29 runs ended and sample 24 stopped at 89.8 ns with "timestep too
+small" in integrator1's input pair.
+
+| Figure | Value |
+|---|---|
+| density, 29 samples | 0.727 to 0.785, mean 0.7505 |
+| density sigma | 0.0154, against the 0.005 budget |
+| outside 0.72 to 0.78 | sample 27 (0.785) and sample 30 (0.781) |
+| CPU time | 15,501 s for the 30 runs |
+
+Samples 1 to 4 repeat the seeds of the signed-off run and read the same densities. The spread is
+three times the budget, which matches the bias lines' spread under mismatch; it is listed in
+`signoff/pending`.
 
 ## Sign-off
 
