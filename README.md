@@ -135,8 +135,7 @@ small" in integrator1's input pair.
 | CPU time | 15,501 s for the 30 runs |
 
 Samples 1 to 4 repeat the seeds of the signed-off run and read the same densities. The spread is
-three times the budget, which matches the bias lines' spread under mismatch; it is listed in
-`signoff/pending`.
+three times the budget. It is listed in `signoff/pending`, and its sources are not split yet.
 
 ## Sign-off
 
