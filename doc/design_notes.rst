@@ -305,6 +305,28 @@ Three start-up changes together, first attempt
     steps are a DAC source mirror whose gates settle before its tails conduct, and the cause of
     that stop.
 
+Fast_hot stop at a clock edge, traced
+    A trace of the fast_hot ``loop_dc`` deck of the three start-up changes (the clock generator,
+    comparator and flip-flop are those of the macro) up to its stop at 47.51 ns showed no node
+    leaving its range before the step collapsed to its floor. Only in the failed iterations after
+    it did resistors in every block report voltages over their model's range, so the device that
+    ngspice names is only the first that it checks. The stop always falls 6 to 11 ps after a rising
+    clock edge's midpoint, as the latch's tail turns on, and the edge before it had node voltages
+    within a few mV of the failing one. Every small change moved it: a 10 fF cap on the
+    comparator's el node (to 50.51 ns), a clock delayed by 3 ps (50.51 ns), 50 ps clock edges
+    (51.01 ns). No self-heating, a pulse clock source and lower flip-flop levels left it at
+    47.51 ns, while ideal 10 fF caps on el stopped it in a scratch run that ended at 272 ns. The
+    cause is not found.
+
+    The trace did show two level faults at 85 C. The flip-flop's master clock device Q9 falls to
+    0.11 V of Vce with its base-collector junction forward by up to 0.67 V every half period,
+    because its collector takes the comparator's low output level while f sits near 2.85 V. The
+    comparator's track-side clock device Q6 falls to 0.29 V with 0.54 V forward, because ck_cmp
+    high (about 2.41 V) sits above its collector. Lowering f by 0.35 V (flip-flop R3 at 21.5 um)
+    or, in a diagnostic run, the comparator's clock bases by 0.35 V took them out of saturation
+    but did not cure the stop. ck_cmp cannot simply move down, because the -40 C Vce limits above
+    block it.
+
 Integrators
 ~~~~~~~~~~~
 
