@@ -52,14 +52,14 @@ The runs that give no figure stop with "timestep too small": five of the six fas
 and the fast_hot psrr run during the start, and every wake run during its overload or clock stop.
 These rows stay open until each stop is traced to its circuit cause; they are not counted as met.
 
-The whole-loop testbenches run with a 10 ps step limit (see the design notes). In the last clean-
-clone run (commit d708f94, the same figures as the run above) the typ loop_sine deck took 1087 s of
-CPU time for 1312 clocks (0.83 s a clock), and the nominal typ loop_dc deck 594 s for 544 clocks
-(1.09 s a clock). The 29 whole-loop runs added up to 13,908 s, with six fast_hot runs and every wake
-run stopped early. That `.ci/run` took 1962 s (33 minutes) on 8 cores and ended in SIGNOFF OPEN; the
-earlier run, with the machine shared by other work, took 2668 s and 19,828 s of whole-loop CPU time.
-With every run finishing, a 2-core machine would need about two hours for the whole-loop runs alone,
-so CPU time per run must still come down before CI fits a 2-core machine.
+The whole-loop testbenches run with a 10 ps step limit (see the design notes). In the last
+clean-clone run (commit d708f94, the same figures as the run above) the typ loop_sine deck took 1087
+s of CPU time for 1312 clocks (0.83 s a clock), and the nominal typ loop_dc deck 594 s for 544
+clocks (1.09 s a clock). The 29 whole-loop runs added up to 13,908 s, with six fast_hot runs and
+every wake run stopped early. That `.ci/run` took 1962 s (33 minutes) on 8 cores and ended in
+SIGNOFF OPEN; the earlier run, with the machine shared by other work, took 2668 s and 19,828 s of
+whole-loop CPU time. With every run finishing, a 2-core machine would need over two hours for the
+whole-loop runs alone, so CPU time per run must still come down before CI fits a 2-core machine.
 
 
 ## Pins
