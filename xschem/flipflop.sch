@@ -72,7 +72,7 @@ T {0.3 V swing, sets ck_ff delay} 1240 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=R3 w=1e-06 l=14.7e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 230 0 1 {name=l33 lab=vcc}
 C {devices/lab_pin.sym} 1500 290 0 1 {name=l34 lab=fcm}
-T {clock pair level and Vce} 1540 300 0 0 0.2 0.2 {}
+T {f level for the clock pairs, saturates Q9 at 85 C} 1540 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=Ma l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l35 lab=ef}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l36 lab=ib}
