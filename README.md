@@ -32,7 +32,7 @@ are in `signoff/pending`.
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | main_sine | >= 40 dB at typ | 54.3 dB | schematic | met |
-| npn_vce | <= 1.5 V at 3.6 V | not measured: every wake run stops at 276 to 304 ns | schematic | pending |
+| npn_vce | <= 1.5 V at 3.6 V | failing: with the clock stopped at 3.6 V and the reset held, the DAC's data and dump devices exceed 1.5 V; every wake run stops at 276 to 304 ns, so no run gives the figure | schematic | pending |
 | wake_density | 0.72 to 0.78 | not measured: every wake run stops after the counted window | schematic | pending |
 | density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.730 to 0.754, slow_cold 0.727 to 0.762, fast_hot samples stop at 51 to 112 ns | schematic | pending |
 | main_dc_negative | 0.22 to 0.28 | typ 0.246, slow_cold 0.250, fast_hot stops at 50.5 ns | schematic | pending |
@@ -43,7 +43,7 @@ are in `signoff/pending`.
 | bias_phase_margin | >= 45 deg | 47.8 to 48.3 deg | schematic | met |
 | bias_startup | <= 60 ns | 53.1 to 61.8 ns (slow_cold over) | schematic | pending |
 | powerdown_current | <= 5 uA at fast_hot | 2.01 uA | schematic | met |
-| core_delay | <= 125 ps, extracted | 75.0 to 98.7 ps (schematic, window running) | schematic | met on the schematic; extraction pending with the drawn core |
+| core_delay | <= 125 ps, extracted, counted from the ck_cmp crossing at the core's pins | 75.0 to 98.7 ps (schematic, window running) | schematic | met on the schematic; extraction pending with the drawn core |
 | density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.758, slow_cold 0.750, fast_hot 0.758 | schematic | met |
 | model_sndr, model_density_match | 46 dB, 0.02 | no model yet | model | pending |
 | sequencer rows | 0 failures, 0 unknown, no violations, slack >= 0 | no bench or flow yet | logic | pending |
