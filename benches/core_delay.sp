@@ -29,15 +29,26 @@ rx2_p x2_p_src x2_p 50
 rx2_n x2_n_src x2_n 50
 
 * BIAS LINES
-* The bias cell goes in at integration.
+* Bench sources at the lines' nominal 100 uA. With the bias cell in place the operating point of
+* this testbench fails at some corners (design notes).
 iib_clk vcc_clk ib_clk 100u
 iib_cmp vcc_core ib_cmp 100u
 iib_ff vcc_core ib_ff 100u
 iiz_dac vcc_core iz_dac 100u
+iib_buf vcc ib_buf 100u
 
 * DEVICES UNDER TEST
 xclock vcc_clk 0 clk_p clk_n ck_cmp_p ck_cmp_n ck_rz_p ck_rz_n ib_clk clock_generator
 xcore vcc_core 0 x2_p x2_n ck_cmp_p ck_cmp_n ck_rz_p ck_rz_n x1_p x1_n q_p q_n ib_cmp ib_ff iz_dac core
+
+* MACRO WIRE LOADS
+* The estimates that the macro puts on the clock lines and on q between the blocks.
+cwire_cmp_p ck_cmp_p 0 20f
+cwire_cmp_n ck_cmp_n 0 20f
+cwire_rz_p ck_rz_p 0 20f
+cwire_rz_n ck_rz_n 0 20f
+cwire_q_p q_p 0 15f
+cwire_q_n q_n 0 15f
 
 * FIRST INTEGRATOR REPLICA AT X1
 * Loads of 2.4 kohm put x1 at VCC - 0.95 V with the DAC's 0.4 mA a side.
@@ -51,9 +62,10 @@ xc1 c1_p c1_n cap_cmim w=36.5e-6 l=36.5e-6 m=1
 cx1_p x1_p_load 0 60f
 cx1_n x1_n_load 0 60f
 
-* OUTPUT BUFFER LOAD
-cq_p q_p 0 50f
-cq_n q_n 0 50f
+* OUTPUT BUFFER
+xbuffer vcc 0 q_p q_n dout_p dout_n ib_buf output_buffer
+cdout_p dout_p 0 200f
+cdout_n dout_n 0 200f
 
 .control
 save v(ck_cmp_p) v(ck_cmp_n) v(xcore.d_p) v(xcore.d_n) i(vprobe_p) i(vprobe_n) i(vcc_clk) i(vcc_core)
