@@ -26,13 +26,21 @@ xshift_core vcc vddd 0 core_in en_core en_core_b level_shifter
 xbias vcc 0 en_bias en_bias_b en_core en_core_b vcm1 vcm2 ib_int1 ib_int2 ib_cmp ib_ff ib_clk ib_buf iz_dac bias
 
 * CM REFERENCE LOADS
-* Reset switch and CMFB gate of each integrator, with the few pF of its x nodes.
-cvcm1 vcm1 0 3p
-cvcm2 vcm2 0 2p
-xreset1 vcm1 en_bias x1 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-xreset2 vcm2 en_bias x2 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-cx1 x1 0 1p
-cx2 x2 0 0.5p
+* What the macro hangs on vcm1 and vcm2 while it converts: integrator1's CMFB reference pair, whose
+* tails copy its line at 1/8 (about 12.5 uA each), its reset switches, held open, and the 20 fF
+* wire estimate on each line. integrator2 does not use vcm2 yet. integrator1's low clamp level
+* shift (over 100 kohm into its replica) is left out.
+vx1 vcc x1 0.95
+xreset1_p x1 vcc vcm1 vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+xreset1_n x1 vcc vcm1 vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+xcmfb1 x1 vcm1 cmfb_tail1 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+xcmfb2 x1 vcm1 cmfb_tail2 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+xmtail1 cmfb_tail1 load1 tail_source1 0 sg13_hv_nmos w=1.25u l=1u ng=1 m=1
+xmtail2 cmfb_tail2 load1 tail_source2 0 sg13_hv_nmos w=1.25u l=1u ng=1 m=1
+xrtail1 tail_source1 0 0 rppd w=1e-6 l=59.2e-6 m=1 b=0
+xrtail2 tail_source2 0 0 rppd w=1e-6 l=59.2e-6 m=1 b=0
+cwire_vcm1 vcm1 0 20f
+cwire_vcm2 vcm2 0 20f
 
 * LINE LOADS
 * Zero-volt sources read the line currents.
