@@ -37,6 +37,10 @@ iib_ff vcc_core ib_ff 100u
 iiz_dac vcc_core iz_dac 100u
 iib_buf vcc ib_buf 100u
 
+* Each line starts from its reference's level. From zero, a 100 uA source into a reference that is
+* still off sends the line far out of range at the first Newton step, and the operating point fails.
+.nodeset v(ib_clk)=1.1 v(ib_cmp)=1.1 v(ib_ff)=1.1 v(iz_dac)=1.6 v(ib_buf)=1.2
+
 * DEVICES UNDER TEST
 xclock vcc_clk 0 clk_p clk_n ck_cmp_p ck_cmp_n ck_rz_p ck_rz_n ib_clk clock_generator
 xcore vcc_core 0 x2_p x2_n ck_cmp_p ck_cmp_n ck_rz_p ck_rz_n x1_p x1_n q_p q_n ib_cmp ib_ff iz_dac core
@@ -78,6 +82,7 @@ let iabs = abs(idac)
 * WORST OVER SIX CLOCKS, BOTH SIGNS AND BOTH EDGES
 let delay_worst = 0
 let margin_worst = 1
+let window_sum = 0
 let k = 6
 while k <= 11
   let t_edge = k * 500p - 100p
@@ -97,6 +102,7 @@ while k <= 11
   let delay_open = t_open - t_rise
   let delay_close = t_close - t_fall
   let margin = t_start - t_data
+  let window_sum = window_sum + t_close - t_open
   echo "clock $&k: open $&delay_open close $&delay_close margin $&margin final $&i_final"
   if delay_open > delay_worst
     let delay_worst = delay_open
@@ -116,11 +122,13 @@ meas tran i_core avg i(vcc_core) from=4.5n to=6.5n
 
 let delay_ps = delay_worst * 1e12
 let margin_ps = margin_worst * 1e12
+let window_ps = window_sum / 6 * 1e12
 let clock_ma = i_clock * 1e3
 let core_ma = i_core * 1e3
 let supply_ma = clock_ma + core_ma
 echo "delay_ps = $&delay_ps"
 echo "margin_ps = $&margin_ps"
+echo "window_ps = $&window_ps"
 echo "core_ma = $&core_ma"
 echo "clock_ma = $&clock_ma"
 echo "supply_ma = $&supply_ma"

@@ -72,7 +72,8 @@ The clock generator makes ck_rz from a replica of the comparator and flip-flop s
 DAC window opens after the data has settled and tracks it over corners. The replica chain takes
 its input from the receiver's collectors, a Vbe above ck_cmp, so that ck_cmp can sit low enough
 for the comparator's track-side device while every stage below it keeps its Vce under 1.45 V.
-Each clock pin draws 0.1 mA of level-shift current.
+ck_rz comes from the collectors of the clock generator's last pair, 2 kohm at 0.3 mA, which
+drive the macro's ck_rz wire to the core. Each clock pin draws 0.1 mA of level-shift current.
 
 Nominal levels
 --------------
@@ -85,6 +86,7 @@ x1_p, x1_n             CM VCC - 0.95 V (vcm1)              clamped at or below V
 x2_p, x2_n             CM VCC - 0.9 V                      set by integrator2's loads
 clk_p, clk_n           CM VCC - 0.5 V                      0.5 V peak-to-peak a side
 ck_cmp high            VCC - 1.46 V (-40 C) to 1.53 V      swing 0.37 to 0.46 V
+ck_rz                  VCC / VCC - 0.6 V                   2 kohm collector loads
 DAC data               VCC - 1.1 V / VCC - 1.4 V
 DAC dump               VCC - 0.8 V / VCC - 1.4 V           centred on the data-high level
 dout_p, dout_n         VCC / VCC - 0.3 V                   CML into 200 fF

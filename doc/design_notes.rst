@@ -327,6 +327,39 @@ Fast_hot stop at a clock edge, traced
     but did not cure the stop. ck_cmp cannot simply move down, because the -40 C Vce limits above
     block it.
 
+ck_rz into the macro's wire load
+    ``core_delay`` drove the core straight from the clock generator, so ck_cmp and ck_rz carried
+    none of the macro's wire estimates. With 20 fF on each clock line, as in the macro, and the
+    output buffer on q, it read 128.0, 149.2 and 115.2 ps at typ, slow_cold and fast_hot. ck_rz is
+    the collector node of the last pair (Q13, Q14) on R13 and R14, 4 kohm at 0.15 mA. With the
+    wire, the core's own 5 fF and the DAC follower's base on it, each edge became an RC ramp with
+    a time constant near 100 ps, and the window closed later than it opened: 264 ps long at
+    slow_cold with 30 ps clock edges and 299 ps with a 2 GHz sine clock. In the macro at
+    slow_cold, ``loop_dc`` at -FS/2 read 0.250 with 30 ps edges and 0.273 with the sine clock.
+
+    R13 and R14 are now 2 kohm at 0.3 mA, which keeps the 0.6 V swing and halves the time
+    constant. ``core_delay`` reads 94.5, 108.3 and 83.1 ps, the window is 253.4, 255.9 and
+    252.0 ps long, and the data has settled 8.1, 12.9 and 5.2 ps before the window current
+    reaches 10%. With the sine clock the slow_cold window is 261 ps. ``loop_dc`` reads 0.754 at
+    +FS/2 and 0.246 at -FS/2 at typ and at slow_cold (0.750 and 0.250 at slow_cold before, one
+    bit of 256 apart), and 0.254 at slow_cold, -FS/2 with the sine clock. The clock generator
+    draws 0.15 mA more, and the typ loop 42.1 mW. At 2.5 times the first current (1.6 kohm) the
+    data margin fell to 2.3 ps at fast_hot, and at 3 times (1.35 kohm) to 0.7 ps, with the
+    operating point failing at typ, so the output stage stays at twice its first current.
+
+    That operating point failure came back at ff_cold_low with the present sizes. From zero, the
+    first Newton step drives each bench-fed line, whose reference is still off, far out of range,
+    and the solution turns to NaN. Each line now starts from a .nodeset at its reference's level,
+    and the figures at the corners that converged before are unchanged to the last digit.
+
+    The bias cell was also tried as the source of the lines in ``core_delay``. With it, the
+    operating point failed at typ and fast_hot after small changes to the clock generator. A start
+    from a supply ramp avoids the operating point, but the DAC's current takes about 70 ns to
+    settle (0.76 mA at 72 ns at slow_cold from a 10 ns ramp) and each corner about six minutes of
+    CPU time. From such a start with the bias cell, the fast_hot run stopped with "timestep too
+    small" about 10 ps after a rising clock edge with step limits of 3, 5 and 10 ps, as the loop
+    runs do, and ran through with 1 and 2 ps (117.65 and 117.72 ps). The lines stay bench sources.
+
 Integrators
 ~~~~~~~~~~~
 

@@ -267,3 +267,22 @@ item is in ``signoff/pending``.
      - blocks landing on a 2-core machine
      - Every whole-loop deck prints its CPU time
      - CPU seconds recorded in the README from the CI run
+
+Cases found in the running macro
+--------------------------------
+
+These cases came from runs of the whole macro rather than from a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ck_rz carries the macro's 20 fF wire estimate, so the RZ window opens late and core_delay
+       reads 149 ps at slow_cold
+     - blocks core_delay
+     - R13/R14 at 2 kohm and 0.3 mA, half the time constant at the same swing
+     - ``core_delay`` with the macro's wire estimates at every corner

@@ -307,21 +307,21 @@ C {devices/lab_pin.sym} 1480 2340 0 0 {name=l172 lab=u_n}
 C {devices/lab_pin.sym} 1520 2370 0 1 {name=l173 lab=er}
 C {devices/lab_pin.sym} 1520 2340 0 1 {name=l174 lab=gnd}
 T {ck_rz stage, setup margin} 1540 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=R13 w=1e-06 l=1.521e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=R13 w=1e-06 l=7.605e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 2570 0 1 {name=l175 lab=vcc}
 C {devices/lab_pin.sym} 0 2630 0 1 {name=l176 lab=ck_rz_n}
-T {0.6 V swing, sets margin} 40 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 2600 0 0 {name=R14 w=1e-06 l=1.521e-05 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.6 V swing at 0.3 mA, 2 kohm into the wire} 40 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 2600 0 0 {name=R14 w=1e-06 l=7.605e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 2570 0 1 {name=l177 lab=vcc}
 C {devices/lab_pin.sym} 300 2630 0 1 {name=l178 lab=ck_rz_p}
-T {0.6 V swing, sets margin} 340 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2600 0 0 {name=Mj l=1u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.6 V swing at 0.3 mA, 2 kohm into the wire} 340 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2600 0 0 {name=Mj l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 2570 0 1 {name=l179 lab=er}
 C {devices/lab_pin.sym} 580 2600 0 0 {name=l180 lab=ib}
 C {devices/lab_pin.sym} 620 2630 0 1 {name=l181 lab=sj}
 C {devices/lab_pin.sym} 620 2600 0 1 {name=l182 lab=gnd}
-T {0.15 mA output tail} 640 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 2600 0 0 {name=Rj w=1.5e-06 l=5.522e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {0.3 mA output tail} 640 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 2600 0 0 {name=Rj w=3e-06 l=5.522e-06 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 2570 0 1 {name=l183 lab=sj}
 C {devices/lab_pin.sym} 900 2630 0 1 {name=l184 lab=gnd}
 T {degeneration, ratio of Rref} 940 2640 0 0 0.2 0.2 {}
