@@ -385,6 +385,24 @@ Input pair operating point at slow_cold
 Bias and control
 ~~~~~~~~~~~~~~~~
 
+Bias loop margin with the macro's loads on vcm1 and vcm2
+    The ``bias`` testbench held 3 pF on vcm1 and 2 pF on vcm2 and tied x1 and x2 to them through
+    reset switches that en_bias kept on. In the macro with the reset released, vcm1 carries only
+    integrator1's CMFB reference pair, its open reset switches and 20 fF of wire, and vcm2 only
+    its wire. Both are follower outputs pulled up from vgz (M43, M45), so their nodes enter the
+    loop at vgz. With the testbench loading them as the macro does, the margin read 44.7, 45.8
+    and 44.6 deg at typ, slow_cold and fast_hot.
+
+    Each reference now has 1 pF of MIM to VCC inside the cell (C8, C9), which holds it at ac
+    ground above the loop's 50 MHz crossover. The caps go to VCC because both references are
+    levels below VCC. The margin is 47.8, 48.2 and 48.5 deg, and the lines settle in 55.7, 59.97
+    and 52.3 ns (58.1, 62.5 and 54.3 ns without the caps). Between 0.25 and 3 pF a side the margin
+    rose from 45.6 deg to about 48 deg by 0.75 pF and no further, while the settling time moved
+    between 52 and 64 ns with no trend, because the last crossing of the 2% band follows the
+    ringing of a loop with 48 deg of margin. bias_startup is therefore met at slow_cold by only
+    0.03 ns, which a small change to the cell can take back. At the crossed corners the margin is
+    still 42.1 deg at ss_cold_high and 43.7 deg at ff_cold_low.
+
 Reworked bias cell not adopted
     A reworked cell was built for findings 23 to 25: six Nx=1 npn diodes at node a against 48
     Nx=1 diodes in series with R1, a pmos amplifier pair whose tail copies the branch source, a

@@ -208,7 +208,7 @@ item is in ``signoff/pending``.
      - Bias start-up is slow and rings
      - blocks bias_startup
      - pending: the reworked bias cell (settle_ns 37.5 to 42.1 ns, pm_deg 68 to 83 deg) is not
-       adopted (design notes); the cell in use settles in 53.2 to 61.7 ns
+       adopted (design notes); the cell in use settles in 52.3 to 59.97 ns
      - ``bias`` at every corner
    * - 26
      - Clock generator Vce over 1.5 V at 3.6 V
@@ -286,3 +286,8 @@ These cases came from runs of the whole macro rather than from a review of the p
      - blocks core_delay
      - R13/R14 at 2 kohm and 0.3 mA, half the time constant at the same swing
      - ``core_delay`` with the macro's wire estimates at every corner
+   * - With the reset released vcm1 and vcm2 carry only tens of fF, and the bias loop has 44.7 deg
+       of margin at typ
+     - blocks bias_phase_margin
+     - 1 pF MIM from each reference to VCC inside the bias cell
+     - ``bias`` with the macro's loads on vcm1 and vcm2
