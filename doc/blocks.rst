@@ -19,8 +19,7 @@ so every tail in the macro starts together. ``iz_dac`` carries I_Z, which is fla
 temperature, and all other lines carry the PTAT current.
 
 CM references ``vcm1`` and ``vcm2`` come from the bias cell as low-impedance levels that follow
-VCC, each held by 1 pF to VCC inside the cell. They are valid from ``en_bias`` on and carry no
-divider current in power-down.
+VCC. They are valid from ``en_bias`` on and carry no divider current in power-down.
 
 Control levels
 --------------

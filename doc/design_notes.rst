@@ -393,15 +393,23 @@ Bias loop margin with the macro's loads on vcm1 and vcm2
     loop at vgz. With the testbench loading them as the macro does, the margin read 44.7, 45.8
     and 44.6 deg at typ, slow_cold and fast_hot.
 
-    Each reference now has 1 pF of MIM to VCC inside the cell (C8, C9), which holds it at ac
-    ground above the loop's 50 MHz crossover. The caps go to VCC because both references are
-    levels below VCC. The margin is 47.8, 48.2 and 48.5 deg, and the lines settle in 55.7, 59.97
-    and 52.3 ns (58.1, 62.5 and 54.3 ns without the caps). Between 0.25 and 3 pF a side the margin
-    rose from 45.6 deg to about 48 deg by 0.75 pF and no further, while the settling time moved
-    between 52 and 64 ns with no trend, because the last crossing of the 2% band follows the
-    ringing of a loop with 48 deg of margin. bias_startup is therefore met at slow_cold by only
-    0.03 ns, which a small change to the cell can take back. At the crossed corners the margin is
-    still 42.1 deg at ss_cold_high and 43.7 deg at ff_cold_low.
+    The first repair held each reference with 1 pF of MIM to VCC inside the cell. The margin rose
+    to 47.8, 48.2 and 48.5 deg and saturated near 48 deg from 0.75 pF up, which leaves 42 deg at
+    ss_cold_high, and in the whole loop ``psrr`` read 39.5 dB at typ against 43.7 dB without the
+    caps (both with the ck_rz change). The caps were set aside for the repair below. A larger C1
+    at x (8 to 10 um a side) gave 49 to 59 deg but slowed the settling to 58 to 67 ns, so
+    bias_startup would have failed at typ.
+
+    The cell now has a 20 kohm rppd (R14) in series with C1, which puts a zero near 100 MHz,
+    twice the crossover. The margin is 59.3, 62.4 and 57.0 deg with 17 to 21 dB of gain margin,
+    the lines settle in 47.0, 51.0 and 42.9 ns, and I_Z moves by 0.36% at typ for 50 mV of 10 MHz
+    on VCC, as before. At the crossed corners the margin is 54.6 to 61.4 deg and the settling 42.4
+    to 50.7 ns (42.0 deg and 80.4 ns at ss_cold_high before). In the whole loop ``psrr`` reads
+    41.2 dB at typ and 38.1 dB at slow_cold (43.7 and 40.5 dB with the ck_rz change alone). With
+    the ripple's phase moved by 90 deg, the slow_cold reading is 36.6 dB with the ck_rz change
+    alone and 37.4 dB with R14, so the 400-clock reading scatters by about 4 dB with the ripple's
+    phase, more than R14 moves it. Without ripple the deck read under 0.07 mV at 10 MHz at typ in
+    the two revisions run that way, so the scatter is not a noise floor.
 
 Reworked bias cell not adopted
     A reworked cell was built for findings 23 to 25: six Nx=1 npn diodes at node a against 48

@@ -289,5 +289,6 @@ These cases came from runs of the whole macro rather than from a review of the p
    * - With the reset released vcm1 and vcm2 carry only tens of fF, and the bias loop has 44.7 deg
        of margin at typ
      - blocks bias_phase_margin
-     - 1 pF MIM from each reference to VCC inside the bias cell
+     - 20 kohm in series with the bias loop's C1, a zero near 100 MHz (caps on the references
+       cost supply rejection)
      - ``bias`` with the macro's loads on vcm1 and vcm2

@@ -123,9 +123,9 @@ C {devices/lab_pin.sym} 2100 610 0 1 {name=l73 lab=vcc}
 C {devices/lab_pin.sym} 2100 670 0 1 {name=l74 lab=s9a}
 T {degeneration, as R6} 2160 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2520 640 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 610 0 1 {name=l75 lab=x}
+C {devices/lab_pin.sym} 2520 610 0 1 {name=l75 lab=xz}
 C {devices/lab_pin.sym} 2520 670 0 1 {name=l76 lab=gnd}
-T {dominant pole, 75 fF} 2580 580 0 0 0.2 0.2 {}
+T {dominant pole, 75 fF, with R14} 2580 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2940 640 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 2960 610 0 1 {name=l77 lab=q7c}
 C {devices/lab_pin.sym} 2920 640 0 0 {name=l78 lab=a}
@@ -420,14 +420,10 @@ C {devices/capa.sym} 1260 2880 0 0 {name=C7 m=1 value=5f}
 C {devices/lab_pin.sym} 1260 2850 0 1 {name=l263 lab=vcm2}
 C {devices/lab_pin.sym} 1260 2910 0 1 {name=l264 lab=gnd}
 T {wire load est.} 1320 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 2880 0 0 {name=C8 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 2850 0 1 {name=l330 lab=vcc}
-C {devices/lab_pin.sym} 1680 2910 0 1 {name=l331 lab=vcm1}
-T {1 pF, vcm1 at ac ground above 50 MHz} 1740 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 2880 0 0 {name=C9 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 2850 0 1 {name=l332 lab=vcc}
-C {devices/lab_pin.sym} 2100 2910 0 1 {name=l333 lab=vcm2}
-T {1 pF, as C8 for vcm2} 2160 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 2880 0 0 {name=R14 w=1e-6 l=76.92e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1680 2850 0 1 {name=l330 lab=x}
+C {devices/lab_pin.sym} 1680 2910 0 1 {name=l331 lab=xz}
+T {20 kohm, zero near 100 MHz, twice the crossover} 1740 2820 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 3520 0 0 {name=p1 lab=vcc}
 C {devices/iopin.sym} 200 3520 0 0 {name=p2 lab=gnd}
 C {devices/ipin.sym} 400 3520 0 0 {name=p3 lab=en_bias}
