@@ -360,6 +360,20 @@ ck_rz into the macro's wire load
     small" about 10 ps after a rising clock edge with step limits of 3, 5 and 10 ps, as the loop
     runs do, and ran through with 1 and 2 ps (117.65 and 117.72 ps). The lines stay bench sources.
 
+Fast_hot stops moved by the ck_rz and bias changes
+    With the ck_rz change, ``loop_dc`` at fast_hot, -FS/2 runs to its end for the first time
+    (0.242), while the 49.5% duty run at fast_hot, which had read 0.758, stops. With the ck_rz
+    change alone it stopped at 53.0 ns in reset, with x1 at VCC - 1.42 V and vcm1 at VCC - 1.31 V,
+    the DAC's dump devices Q4 and Q7 0.65 V forward on their base-collector junctions and
+    integrator1's Qin_p 0.52 V, the start-up state traced above. With the 1 pF caps on vcm1 and
+    vcm2 alone it stopped at 51.5 ns, and the deck with neither change ran to its end again. With
+    the present circuit (ck_rz change and R14) it passes the start and stops at 262.0 ns, 10 ps
+    after a rising clock edge and 240 clocks into the count. There x1 and x2 sit within 60 mV of
+    their references, so no node is out of range, and the flip-flop's Q14, Q7 and Q2 and the clock
+    generator's Q8 are 0.30 to 0.36 V forward as the edge passes, the clock device saturation at
+    85 C listed in the pending list. Neither change is undone for it. The row stays open until the
+    start-up state and the clock devices' levels at 85 C are mended.
+
 Integrators
 ~~~~~~~~~~~
 
