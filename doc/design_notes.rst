@@ -340,10 +340,10 @@ ck_rz into the macro's wire load
     R13 and R14 are now 2 kohm at 0.3 mA, which keeps the 0.6 V swing and halves the time
     constant. ``core_delay`` reads 94.5, 108.3 and 83.1 ps, the window is 253.4, 255.9 and
     252.0 ps long, and the data has settled 8.1, 12.9 and 5.2 ps before the window current
-    reaches 10%. With the sine clock the slow_cold window is 261 ps. ``loop_dc`` reads 0.754 at
+    reaches 10%. With the sine clock the slow_cold window is 261 ps. ``loop_dc`` read 0.754 at
     +FS/2 and 0.246 at -FS/2 at typ and at slow_cold (0.750 and 0.250 at slow_cold before, one
     bit of 256 apart), and 0.254 at slow_cold, -FS/2 with the sine clock. The clock generator
-    draws 0.15 mA more, and the typ loop 42.1 mW. At 2.5 times the first current (1.6 kohm) the
+    draws 0.15 mA more, and the typ loop drew 42.1 mW. At 2.5 times the first current (1.6 kohm) the
     data margin fell to 2.3 ps at fast_hot, and at 3 times (1.35 kohm) to 0.7 ps, with the
     operating point failing at typ, so the output stage stays at twice its first current.
 
@@ -355,10 +355,11 @@ ck_rz into the macro's wire load
     The bias cell was also tried as the source of the lines in ``core_delay``. With it, the
     operating point failed at typ and fast_hot after small changes to the clock generator. A start
     from a supply ramp avoids the operating point, but the DAC's current takes about 70 ns to
-    settle (0.76 mA at 72 ns at slow_cold from a 10 ns ramp) and each corner about six minutes of
-    CPU time. From such a start with the bias cell, the fast_hot run stopped with "timestep too
-    small" about 10 ps after a rising clock edge with step limits of 3, 5 and 10 ps, as the loop
-    runs do, and ran through with 1 and 2 ps (117.65 and 117.72 ps). The lines stay bench sources.
+    settle (0.76 mA at 72 ns at slow_cold from a 10 ns ramp, with bench sources), and with the bias
+    cell each corner took about six minutes of CPU time. From such a start with the bias cell, the
+    fast_hot run stopped with "timestep too small" about 10 ps after a rising clock edge with step
+    limits of 3, 5 and 10 ps, as the loop runs do, and ran through with 1 and 2 ps (117.65 and
+    117.72 ps). The lines stay bench sources.
 
 Fast_hot stops moved by the ck_rz and bias changes
     With the ck_rz change, ``loop_dc`` at fast_hot, -FS/2 runs to its end for the first time
@@ -414,16 +415,17 @@ Bias loop margin with the macro's loads on vcm1 and vcm2
     at x (8 to 10 um a side) gave 49 to 59 deg but slowed the settling to 58 to 67 ns, so
     bias_startup would have failed at typ.
 
-    The cell now has a 20 kohm rppd (R14) in series with C1, which puts a zero near 100 MHz,
-    twice the crossover. The margin is 59.3, 62.4 and 57.0 deg with 17 to 21 dB of gain margin,
-    the lines settle in 47.0, 51.0 and 42.9 ns, and I_Z moves by 0.36% at typ for 50 mV of 10 MHz
-    on VCC, as before. At the crossed corners the margin is 54.6 to 61.4 deg and the settling 42.4
-    to 50.7 ns (42.0 deg and 80.4 ns at ss_cold_high before). In the whole loop ``psrr`` reads
-    41.2 dB at typ and 38.1 dB at slow_cold (43.7 and 40.5 dB with the ck_rz change alone). With
-    the ripple's phase moved by 90 deg, the slow_cold reading is 36.6 dB with the ck_rz change
-    alone and 37.4 dB with R14, so the 400-clock reading scatters by about 4 dB with the ripple's
-    phase, more than R14 moves it. Without ripple the deck read under 0.07 mV at 10 MHz at typ in
-    the two revisions run that way, so the scatter is not a noise floor.
+    The cell now has a 20 kohm rppd (R14) in series with C1, which puts a zero near 100 MHz, twice
+    the crossover. The margin is 59.3, 62.4 and 57.0 deg with 17 to 21 dB of gain margin, the lines
+    settle in 47.0, 51.0 and 42.9 ns, and I_Z moves by 0.36% at typ for 50 mV of 10 MHz on VCC, as
+    before. At the crossed corners the margin is 54.6 to 61.4 deg and the settling 42.4 to 50.7 ns
+    (42.0 deg and 80.4 ns at ss_cold_high before). ``int1_ac`` reads 47.6 to 50.6 dB and 53.3 to
+    58.3 deg at the locked corners and ``pd`` 2.01 uA at fast_hot, as before. In the whole loop
+    ``psrr`` reads 41.2 dB at typ and 38.1 dB at slow_cold (43.7 and 40.5 dB with the ck_rz change
+    alone). With the ripple's phase moved by 90 deg, the slow_cold reading is 36.6 dB with the ck_rz
+    change alone and 37.4 dB with R14, so the 400-clock reading scatters by about 4 dB with the
+    ripple's phase, more than R14 moves it. Without ripple the deck read under 0.07 mV at 10 MHz at
+    typ in the two revisions run that way, so the scatter is not a noise floor.
 
 Reworked bias cell not adopted
     A reworked cell was built for findings 23 to 25: six Nx=1 npn diodes at node a against 48

@@ -207,8 +207,8 @@ item is in ``signoff/pending``.
    * - 25
      - Bias start-up is slow and rings
      - blocks bias_startup
-     - pending: the reworked bias cell (settle_ns 37.5 to 42.1 ns, pm_deg 68 to 83 deg) is not
-       adopted (design notes); the cell in use settles in 52.3 to 59.97 ns
+     - the cell in use, with 20 kohm in series with C1, settles in 42.9 to 51.0 ns with 57.0 to
+       62.4 deg; the reworked cell (37.5 to 42.1 ns) is not adopted (design notes)
      - ``bias`` at every corner
    * - 26
      - Clock generator Vce over 1.5 V at 3.6 V

@@ -24,42 +24,54 @@ down between bursts and wakes it in a bounded time.
 
 ## Results
 
-Figures from one whole `signoff run signoff/dahl.toml` of this revision's circuits, run by
-`.ci/run` on a clean clone on 2026-12-20, on the schematic (no block is drawn yet), at the corner
-named. No figure comes from the loop model, which is not built yet. Open items and their reasons
-are in `signoff/pending`.
+Figures on the schematic (no block is drawn yet), at the corner named. No figure comes from the
+loop model, which is not built yet. Open items and their reasons are in `signoff/pending`. The
+Run column names where each figure comes from:
 
-| Row | Limit | Figure | Source | Status |
+- **rev**: this revision's circuits, after the ck_rz change in the clock generator and R14 in the
+  bias cell, in the testbench runs of 2026-12-21 that the design notes name (`signoff sim`, one
+  testbench at one corner);
+- **ck_rz**: the same runs with the ck_rz change alone; R14 carries no DC current, so it leaves
+  these DC figures as they were;
+- **5d2c27d**: the whole `signoff run signoff/dahl.toml` of commit 5d2c27d, run by `.ci/run` on a
+  clean clone on 2026-12-21, whose bias cell held each CM reference with 1 pF to VCC in place of
+  R14. These rows have not been read on this revision yet.
+
+| Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| main_sine | >= 40 dB at typ | 54.3 dB | schematic | met |
-| npn_vce | <= 1.5 V at 3.6 V | failing: with the clock stopped at 3.6 V and the reset held, the DAC's data and dump devices exceed 1.5 V; every wake run stops at 276 to 304 ns, so no run gives the figure | schematic | pending |
-| wake_density | 0.72 to 0.78 | not measured: every wake run stops after the counted window | schematic | pending |
-| density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.730 to 0.754, slow_cold 0.727 to 0.762, fast_hot samples stop at 51 to 112 ns | schematic | pending |
-| main_dc_negative | 0.22 to 0.28 | typ 0.246, slow_cold 0.250, fast_hot stops at 50.5 ns | schematic | pending |
-| power | <= 60 mW at typ | 41.6 mW | schematic | met |
-| int1_psrr | >= 40 dB | typ 48.5 dB, slow_cold 35.3 dB, fast_hot stops at 47 ns | schematic | pending |
-| int1_dc_gain | >= 40 dB | 47.6 to 50.6 dB | schematic | met |
-| cmfb_phase_margin | >= 45 deg | 53.3 to 58.3 deg | schematic | met |
-| bias_phase_margin | >= 45 deg | 47.8 to 48.3 deg | schematic | met |
-| bias_startup | <= 60 ns | 53.1 to 61.8 ns (slow_cold over) | schematic | pending |
-| powerdown_current | <= 5 uA at fast_hot | 2.01 uA | schematic | met |
-| core_delay | <= 125 ps, extracted, counted from the ck_cmp crossing at the core's pins | 75.0 to 98.7 ps (schematic, window running) | schematic | met on the schematic; extraction pending with the drawn core |
-| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.758, slow_cold 0.750, fast_hot 0.758 | schematic | met |
+| main_sine | >= 40 dB at typ | 61.3 dB | 5d2c27d | met |
+| npn_vce | <= 1.5 V at 3.6 V | failing: with the clock stopped at 3.6 V and the reset held, the DAC's data and dump devices exceed 1.5 V; every wake run stops, at 299 to 305 ns at typ and slow_cold and at 121.5 ns at fast_hot, so no run gives the figure | 5d2c27d | pending |
+| wake_density | 0.72 to 0.78 | not measured: the typ and slow_cold wake runs stop after the counted window, the fast_hot run before it | 5d2c27d | pending |
+| density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.758 to 0.766, slow_cold 0.727 to 0.770, fast_hot samples stop at 45 to 83 ns | 5d2c27d | pending |
+| main_dc_negative | 0.22 to 0.28 | typ 0.246, slow_cold 0.246 (ck_rz); fast_hot 0.242 (rev) | ck_rz, rev | met |
+| power | <= 60 mW at typ | 42.1 mW | ck_rz | met |
+| int1_psrr | >= 40 dB | typ 41.2 dB, slow_cold 38.1 dB, fast_hot stops during the start; the 400-clock reading moves by about 4 dB with the ripple's phase, so typ sits 1.2 dB above the limit, inside that scatter | rev | pending |
+| int1_dc_gain | >= 40 dB | 47.6 to 50.6 dB | rev | met |
+| cmfb_phase_margin | >= 45 deg | 53.3 to 58.3 deg | rev | met |
+| bias_phase_margin | >= 45 deg | 57.0 to 62.4 deg, with vcm1 and vcm2 loaded as in the running macro | rev | met |
+| bias_startup | <= 60 ns | 42.9 to 51.0 ns | rev | met |
+| powerdown_current | <= 5 uA at fast_hot | 2.01 uA | rev | met |
+| core_delay | <= 125 ps, extracted, counted from the ck_cmp crossing at the core's pins | 83.1 to 108.3 ps (schematic, window running, the macro's wire estimates on the clock lines) | rev | met on the schematic; extraction pending with the drawn core |
+| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.762, slow_cold 0.762 (5d2c27d); fast_hot stops at 262.0 ns, 240 clocks into the count (rev) | 5d2c27d, rev | pending |
 | model_sndr, model_density_match | 46 dB, 0.02 | no model yet | model | pending |
 | sequencer rows | 0 failures, 0 unknown, no violations, slack >= 0 | no bench or flow yet | logic | pending |
 
-The runs that give no figure stop with "timestep too small": five of the six fast_hot loop_dc runs
-and the fast_hot psrr run during the start, and every wake run during its overload or clock stop.
-These rows stay open until each stop is traced to its circuit cause; they are not counted as met.
+The runs that give no figure stop with "timestep too small". In the run of 5d2c27d these were
+every fast_hot loop_dc run at +FS/2 and the fast_hot psrr run during the start, the fast_hot wake
+run in reset, and the typ and slow_cold wake runs in the clock stop. The fast_hot stops in reset
+fall in the start-up state that the design notes trace (x1 and vcm1 dragged low in reset, the
+DAC's dump devices and integrator1's pair saturated). On this revision the fast_hot 49.5% duty
+run passes the start and stops at a clock edge (design notes). These rows stay open until each
+stop is traced to its circuit cause; they are not counted as met.
 
-The whole-loop testbenches run with a 10 ps step limit (see the design notes). In the last
-clean-clone run (commit d708f94, the same figures as the run above) the typ loop_sine deck took 1087
-s of CPU time for 1312 clocks (0.83 s a clock), and the nominal typ loop_dc deck 594 s for 544
-clocks (1.09 s a clock). The 29 whole-loop runs added up to 13,908 s, with six fast_hot runs and
-every wake run stopped early. That `.ci/run` took 1962 s (33 minutes) on 8 cores and ended in
-SIGNOFF OPEN; the earlier run, with the machine shared by other work, took 2668 s and 19,828 s of
-whole-loop CPU time. With every run finishing, a 2-core machine would need over two hours for the
-whole-loop runs alone, so CPU time per run must still come down before CI fits a 2-core machine.
+The whole-loop testbenches run with a 10 ps step limit (see the design notes). In the clean-clone
+run of commit d708f94, before the ck_rz and bias changes, the typ loop_sine deck took 1087 s of
+CPU time for 1312 clocks (0.83 s a clock), and the nominal typ loop_dc deck 594 s for 544 clocks
+(1.09 s a clock). The 29 whole-loop runs added up to 13,908 s, with six fast_hot runs and every
+wake run stopped early, and that `.ci/run` took 1962 s (33 minutes) on 8 cores and ended in
+SIGNOFF OPEN. The run of 5d2c27d took 3297 s on 8 cores with the machine shared by other runs.
+With every run finishing, a 2-core machine would need over two hours for the whole-loop runs
+alone, so CPU time per run must still come down before CI fits a 2-core machine.
 
 
 ## Pins
@@ -106,27 +118,28 @@ Two longer runs stay outside CI and keep every log in `build/`, failures too:
 ## Crossed corners
 
 `make crossed` runs `int1_ac`, `bias`, `pd` and `core_delay` once at corners that the supply and
-temperature ranges allow beyond the three locked ones. Figures from the run of 2026-12-20 on the
-schematic.
+temperature ranges allow beyond the three locked ones. Figures from the runs of 2026-12-21 on the
+schematic, of this revision's circuits.
 
 | Corner | MOS, passives, npn | VCC, temperature | int1_ac | bias | pd | core_delay |
 |---|---|---|---|---|---|---|
-| ss_cold_high | ss, wcs, wcs | 3.6 V, -40 C | operating point fails | 80.4 ns (over 60), 42.0 deg (under 45) | 2.36 uA | 96.3 ps |
-| ff_hot_low | ff, bcs, bcs | 3.0 V, 85 C | 47.1 dB, 53.5 deg | 52.1 ns, 53.5 deg | 1.44 uA | 76.8 ps |
-| ff_cold_low | ff, bcs, bcs | 3.0 V, -40 C | operating point fails | 49.1 ns, 43.6 deg (under 45) | 1.85 uA | 74.1 ps |
-| passives_slow | tt, wcs, bcs | 3.3 V, 27 C | 50.9 dB, 56.1 deg | 60.7 ns (over 60), 46.3 deg | 1.78 uA | 89.8 ps |
-| passives_fast | tt, bcs, wcs | 3.3 V, 27 C | 46.3 dB, 55.6 deg | 53.6 ns, 49.4 deg | 1.76 uA | 84.2 ps |
+| ss_cold_high | ss, wcs, wcs | 3.6 V, -40 C | operating point fails | 43.6 ns, 57.6 deg | 2.36 uA | 103.2 ps |
+| ff_hot_low | ff, bcs, bcs | 3.0 V, 85 C | 47.1 dB, 53.5 deg | 50.7 ns, 61.4 deg | 1.45 uA | 85.6 ps |
+| ff_cold_low | ff, bcs, bcs | 3.0 V, -40 C | operating point fails | 42.4 ns, 54.6 deg | 1.85 uA | 90.8 ps |
+| passives_slow | tt, wcs, bcs | 3.3 V, 27 C | 50.9 dB, 56.1 deg | 49.5 ns, 59.6 deg | 1.77 uA | 103.5 ps |
+| passives_fast | tt, bcs, wcs | 3.3 V, 27 C | 46.3 dB, 55.6 deg | 44.6 ns, 59.0 deg | 1.76 uA | 89.5 ps |
 
 The failures are in `signoff/pending`. The `int1_ac` operating point fails at both cold crossings,
 so neither the gain nor the CMFB margin is known there. `core_delay` feeds the core from bench
 currents, so its column comes from the same testbench as the locked rows and does not use the
-bias cell.
+bias cell. Its clock lines carry the macro's wire estimates.
 
 ## Mismatch
 
 `make mismatch` ran `loop_dc` at half of full scale at typ with 30 fixed seeds on 2026-12-20, on
-the schematic of this revision. 29 runs ended and sample 24 stopped at 89.8 ns with "timestep too
-small" in integrator1's input pair.
+the schematic as of commit d61a570, before the ck_rz and bias changes; it has not been rerun
+since. 29 runs ended and sample 24 stopped at 89.8 ns with "timestep too small" in integrator1's
+input pair.
 
 | Figure | Value |
 |---|---|
