@@ -157,14 +157,32 @@ Loop testbenches in the sequencer's order
     tails are switched by core_en.
 
 Wake runs stop in the clock stop
-    The typ wake run at 3.6 V of the previous revision stopped at 299.7 ns, inside the 20 ns
-    clock stop. With the clock
-    held, the DAC window stays open and its full current integrates onto x1: x1_n rose to
-    VCC - 0.39 V, past the ceiling that the x1 clamp should hold at VCC - 0.8 V, and x2 went to
-    its floor clamp on one side. integrator2's Qin_n1 then had its base 0.89 V above its
+    The typ wake run at 3.6 V of the previous revision stopped at 299.7 ns, inside the 20 ns clock
+    stop. With the clock held, the DAC window stays open and its full current integrates onto x1:
+    x1_n rose to VCC - 0.39 V, past the ceiling that the x1 clamp should hold at VCC - 0.8 V, and x2
+    went to its floor clamp on one side. integrator2's Qin_n1 then had its base 0.89 V above its
     collector. The trace shows integrator1's ceiling clamp chain near VCC (its follower node at
-    VCC - 0.02 V), so the clamp never conducts; its replica current is too small to set the
-    levels. The clamp bias must be fixed before npn_vce and wake_density can be read.
+    VCC - 0.02 V), so the clamp never conducts; its replica current is too small to set the levels.
+    The clamp bias must be fixed before npn_vce and wake_density can be read.
+
+    In the whole run of commit 4e3edec the typ run at 3.6 V ends (1.91 V on integrator2's
+    Qin_n1), and the slow_cold runs stop in the clock stop at 300.0 ns (3.6 V) and 302.2 ns
+    (3.0 V). A copy of the 3.0 V run that saved every node from 298 ns shows the same state at the
+    stop: x1_n at VCC - 0.46 V, x2_n at VCC - 0.01 V, x2_p 0.5 V under vcm2, and integrator2's
+    Qin_n1 and Qin_n2 0.95 V forward on their base-collector junctions at 0.02 V of Vce.
+
+Wake runs stop in the overload
+    In the same run the typ and fast_hot wake runs stop at 267.3 and 268.5 ns, 12 to 14 ns into
+    the 50 clocks at 1.5 FS and after the counted window. Copies of both runs that saved every
+    node from 264 ns show x1 at 0.50 and 0.61 V differential, x2_p at VCC - 0.03 V (typ) and
+    VCC - 0.08 V (fast_hot, 3.6 V) and x2_n 0.46 and 0.38 V under vcm2, with integrator2's Qin_p1
+    and Qin_p2 0.65 and 0.63 V and the comparator's Q1 0.76 and 0.83 V forward on their
+    base-collector junctions. integrator2's ceiling clamps are diodes from x2 down to clamp_node,
+    which its pmos follower holds at VCC - 0.19 V at typ and VCC - 0.01 V in the slow_cold stop,
+    so there they could conduct only with x2 above VCC. At fast_hot clamp_node sits at
+    VCC - 0.67 V, and x2_p still reaches VCC - 0.08 V, 0.59 V above it. The clamp level must sit
+    about a Vbe under the ceiling that x2 may reach, at every corner, before npn_vce and
+    wake_density can be read; this is not built yet.
 
 Flip-flop data later than the window
     In ``core_delay`` the DAC window first opened 10 ps before the data had settled, and ck_ff

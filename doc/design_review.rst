@@ -292,3 +292,8 @@ These cases came from runs of the whole macro rather than from a review of the p
      - 20 kohm in series with the bias loop's C1, a zero near 100 MHz (caps on the references
        cost supply rejection)
      - ``bias`` with the macro's loads on vcm1 and vcm2
+   * - integrator2's ceiling clamp level sits at VCC - 0.19 V at typ, so x2_p reaches VCC - 0.03 V
+       in the 1.5 FS overload and the typ and fast_hot wake runs stop there
+     - blocks npn_vce, wake_density
+     - pending: the clamp level about a Vbe under x2's ceiling at every corner (design notes)
+     - ``wake`` at every corner

@@ -24,54 +24,47 @@ down between bursts and wakes it in a bounded time.
 
 ## Results
 
-Figures on the schematic (no block is drawn yet), at the corner named. No figure comes from the
-loop model, which is not built yet. Open items and their reasons are in `signoff/pending`. The
-Run column names where each figure comes from:
+Figures from one whole `signoff run signoff/dahl.toml` of this revision's circuits (commit
+4e3edec, which differs from this one only in its documents and in the texts of the pending
+list), run by `.ci/run` on a clean clone on 2026-12-21, on the schematic (no block is drawn yet),
+at the corner named. Where a row has several runs, the figure of each run is read from that run's
+measurement log in `build/signoff/dahl/spec/`. No figure comes from the loop model, which is not
+built yet. Open items and their reasons are in `signoff/pending`.
 
-- **rev**: this revision's circuits, after the ck_rz change in the clock generator and R14 in the
-  bias cell, in the testbench runs of 2026-12-21 that the design notes name (`signoff sim`, one
-  testbench at one corner);
-- **ck_rz**: the same runs with the ck_rz change alone; R14 carries no DC current, so it leaves
-  these DC figures as they were;
-- **5d2c27d**: the whole `signoff run signoff/dahl.toml` of commit 5d2c27d, run by `.ci/run` on a
-  clean clone on 2026-12-21, whose bias cell held each CM reference with 1 pF to VCC in place of
-  R14. These rows have not been read on this revision yet.
-
-| Row | Limit | Figure | Run | Status |
+| Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| main_sine | >= 40 dB at typ | 61.3 dB | 5d2c27d | met |
-| npn_vce | <= 1.5 V at 3.6 V | failing: with the clock stopped at 3.6 V and the reset held, the DAC's data and dump devices exceed 1.5 V; every wake run stops, at 299 to 305 ns at typ and slow_cold and at 121.5 ns at fast_hot, so no run gives the figure | 5d2c27d | pending |
-| wake_density | 0.72 to 0.78 | not measured: the typ and slow_cold wake runs stop after the counted window, the fast_hot run before it | 5d2c27d | pending |
-| density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.758 to 0.766, slow_cold 0.727 to 0.770, fast_hot samples stop at 45 to 83 ns | 5d2c27d | pending |
-| main_dc_negative | 0.22 to 0.28 | typ 0.246, slow_cold 0.246 (ck_rz); fast_hot 0.242 (rev) | ck_rz, rev | met |
-| power | <= 60 mW at typ | 42.1 mW | ck_rz | met |
-| int1_psrr | >= 40 dB | typ 41.2 dB, slow_cold 38.1 dB, fast_hot stops during the start; the 400-clock reading moves by about 4 dB with the ripple's phase, so typ sits 1.2 dB above the limit, inside that scatter | rev | pending |
-| int1_dc_gain | >= 40 dB | 47.6 to 50.6 dB | rev | met |
-| cmfb_phase_margin | >= 45 deg | 53.3 to 58.3 deg | rev | met |
-| bias_phase_margin | >= 45 deg | 57.0 to 62.4 deg, with vcm1 and vcm2 loaded as in the running macro | rev | met |
-| bias_startup | <= 60 ns | 42.9 to 51.0 ns | rev | met |
-| powerdown_current | <= 5 uA at fast_hot | 2.01 uA | rev | met |
-| core_delay | <= 125 ps, extracted, counted from the ck_cmp crossing at the core's pins | 83.1 to 108.3 ps (schematic, window running, the macro's wire estimates on the clock lines) | rev | met on the schematic; extraction pending with the drawn core |
-| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.762, slow_cold 0.762 (5d2c27d); fast_hot stops at 262.0 ns, 240 clocks into the count (rev) | 5d2c27d, rev | pending |
+| main_sine | >= 40 dB at typ | 62.3 dB | schematic | met |
+| npn_vce | <= 1.5 V at 3.6 V | failing: 1.91 V on integrator2's Qin_n1 in the typ run; the fast_hot run stops at 268.5 ns in the overload and the slow_cold run at 300.0 ns in the clock stop | schematic | pending |
+| wake_density | 0.72 to 0.78 | no value: the typ and fast_hot runs stop at 267.3 and 268.5 ns in the overload, the slow_cold run at 302.2 ns in the clock stop, each after the counted window | schematic | pending |
+| density_half_fs | 0.72 to 0.78, 4 samples a corner | typ 0.742 to 0.758, slow_cold 0.711 to 0.770 (sample 3 under 0.72), fast_hot samples stop at 46.0 to 79.5 ns in the start | schematic | pending |
+| main_dc_negative | 0.22 to 0.28 | 0.242 to 0.246 | schematic | met |
+| power | <= 60 mW at typ | 42.1 mW | schematic | met |
+| int1_psrr | >= 40 dB | typ 41.2 dB, slow_cold 38.1 dB, fast_hot stops at 52.5 ns in the start; the 400-clock reading moves by about 4 dB with the ripple's phase (design notes), so typ is 1.2 dB above the limit, inside that scatter | schematic | pending |
+| int1_dc_gain | >= 40 dB | 47.6 to 50.6 dB | schematic | met |
+| cmfb_phase_margin | >= 45 deg | 53.3 to 58.3 deg | schematic | met |
+| bias_phase_margin | >= 45 deg | 57.0 to 62.4 deg, with vcm1 and vcm2 loaded as in the running macro | schematic | met |
+| bias_startup | <= 60 ns | 42.9 to 51.0 ns | schematic | met |
+| powerdown_current | <= 5 uA at fast_hot | 2.01 uA | schematic | met |
+| core_delay | <= 125 ps, extracted, counted from the ck_cmp crossing at the core's pins | 83.1 to 108.3 ps (schematic, window running, the macro's wire estimates on the clock lines) | schematic | met on the schematic; extraction pending with the drawn core |
+| density_duty_limit (project) | 0.72 to 0.78 at 49.5% duty | typ 0.758, slow_cold 0.758, fast_hot stops at 262.0 ns at a clock edge, 240 clocks into the count | schematic | pending |
 | model_sndr, model_density_match | 46 dB, 0.02 | no model yet | model | pending |
 | sequencer rows | 0 failures, 0 unknown, no violations, slack >= 0 | no bench or flow yet | logic | pending |
 
-The runs that give no figure stop with "timestep too small". In the run of 5d2c27d these were
-every fast_hot loop_dc run at +FS/2 and the fast_hot psrr run during the start, the fast_hot wake
-run in reset, and the typ and slow_cold wake runs in the clock stop. The fast_hot stops in reset
-fall in the start-up state that the design notes trace (x1 and vcm1 dragged low in reset, the
-DAC's dump devices and integrator1's pair saturated). On this revision the fast_hot 49.5% duty
-run passes the start and stops at a clock edge (design notes). These rows stay open until each
-stop is traced to its circuit cause; they are not counted as met.
+The runs that give no figure stop with "timestep too small": the four fast_hot loop_dc samples and
+the fast_hot psrr run during the start, in the start-up state that the design notes trace (x1 and
+vcm1 sagging in reset); the fast_hot 49.5% duty run at a clock edge in the count; the typ and
+fast_hot wake runs in the 1.5 FS overload, with x2_p within 0.03 to 0.08 V of VCC; and the
+slow_cold wake runs in the clock stop. These rows stay open until each stop is mended; they are not
+counted as met.
 
-The whole-loop testbenches run with a 10 ps step limit (see the design notes). In the clean-clone
-run of commit d708f94, before the ck_rz and bias changes, the typ loop_sine deck took 1087 s of
-CPU time for 1312 clocks (0.83 s a clock), and the nominal typ loop_dc deck 594 s for 544 clocks
-(1.09 s a clock). The 29 whole-loop runs added up to 13,908 s, with six fast_hot runs and every
-wake run stopped early, and that `.ci/run` took 1962 s (33 minutes) on 8 cores and ended in
-SIGNOFF OPEN. The run of 5d2c27d took 3297 s on 8 cores with the machine shared by other runs.
-With every run finishing, a 2-core machine would need over two hours for the whole-loop runs
-alone, so CPU time per run must still come down before CI fits a 2-core machine.
+The whole-loop testbenches run with a 10 ps step limit (see the design notes). In that run the
+typ loop_sine deck took 1328 s of CPU time for 1312 clocks (1.01 s a clock), and the nominal typ
+loop_dc deck 512 s for 544 clocks (0.94 s a clock). The 29 whole-loop runs added up to 16,009 s
+(loop_dc 8273 s for 19 runs, wake 4982 s for 6, psrr 1425 s for 3, loop_sine 1328 s), with 11
+of them stopped early, and `.ci/run` took 2300 s (38 minutes) on 8 cores with nothing else
+running, and ended in SIGNOFF OPEN. With every run finishing, a 2-core machine would need over two
+hours for the whole-loop runs alone, so CPU time per run must still come down before CI fits a
+2-core machine.
 
 
 ## Pins
