@@ -169,7 +169,12 @@ Wake runs stop in the clock stop
     Qin_n1), and the slow_cold runs stop in the clock stop at 300.0 ns (3.6 V) and 302.2 ns
     (3.0 V). A copy of the 3.0 V run that saved every node from 298 ns shows the same state at the
     stop: x1_n at VCC - 0.46 V, x2_n at VCC - 0.01 V, x2_p 0.5 V under vcm2, and integrator2's
-    Qin_n1 and Qin_n2 0.95 V forward on their base-collector junctions at 0.02 V of Vce.
+    Qin_n1 and Qin_n2 0.95 V forward on their base-collector junctions at 0.02 V of Vce. In the
+    typ run at 3.6 V, 21 of the 90 npn exceed 1.5 V at their highest over the run: integrator2's
+    input pair (1.83 and 1.91 V), the comparator's Q6 (1.89 V) and Q2 (1.503 V), the clock
+    generator's Q3 and Q4 (1.80 V), integrator1's input pair (1.75 and 1.76 V) and low clamps
+    (1.66 V), and the DAC's Q3, Q4 and Q6 (1.61 V). The probe gives each device's maximum, not
+    when it occurs.
 
 Wake runs stop in the overload
     In the same run the typ and fast_hot wake runs stop at 267.3 and 268.5 ns, 12 to 14 ns into
@@ -392,6 +397,14 @@ Fast_hot stops moved by the ck_rz and bias changes
     generator's Q8 are 0.30 to 0.36 V forward as the edge passes, the clock device saturation at
     85 C listed in the pending list. Neither change is undone for it. The row stays open until the
     start-up state and the clock devices' levels at 85 C are mended.
+
+    In the whole run of commit 4e3edec the four fast_hot samples of ``loop_dc`` stop in reset at
+    47.0, 46.0, 79.5 and 52.0 ns, and ``psrr`` at fast_hot at 52.5 ns. Copies of these five runs
+    that saved every node from 40 ns show the same start-up state at each stop: x1 and vcm1 sag
+    together, vcm1 at VCC - 1.16 to VCC - 1.41 V and x1 0.05 to 0.10 V under it, with the DAC's
+    dump devices Q4 and Q7 0.47 to 0.74 V and integrator1's Qin_p 0.32 to 0.60 V forward on their
+    base-collector junctions, and in the two earliest stops also the flip-flop's Q9, 0.43 and
+    0.54 V.
 
 Integrators
 ~~~~~~~~~~~
