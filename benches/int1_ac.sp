@@ -59,6 +59,24 @@ Itest_n 0 x1_n DC 0 AC 0
 Vbreak break_level 0 DC 0
 Cbreak xint1.cmfb_out break_level 1e-18
 
+* THERMAL START
+* Each npn's self-heating node starts the operating point search at ambient. From the solver's own
+* first guess the search runs away thermally at -40 C with VCC at 3.6 V (ss) and 3.0 V (ff), and
+* every node turns to NaN, although a DC sweep of VCC reaches the same point smoothly. A nodeset
+* only steers the first Newton steps; the solution found is the one the sweep gives.
+.nodeset v(xbias.xq1.t)=0 v(xbias.xq2.t)=0 v(xbias.xq3.t)=0 v(xbias.xq4.t)=0
+.nodeset v(xbias.xq5.t)=0 v(xbias.xq6.t)=0 v(xbias.xq7.t)=0 v(xbias.xq8.t)=0
+.nodeset v(xint1.xqin_p1.t)=0 v(xint1.xqin_p2.t)=0 v(xint1.xqin_p3.t)=0 v(xint1.xqin_p4.t)=0
+.nodeset v(xint1.xqin_n1.t)=0 v(xint1.xqin_n2.t)=0 v(xint1.xqin_n3.t)=0 v(xint1.xqin_n4.t)=0
+.nodeset v(xint1.xqclamp_p1.t)=0 v(xint1.xqclamp_p2.t)=0 v(xint1.xqclamp_n1.t)=0
+.nodeset v(xint1.xqclamp_n2.t)=0 v(xint1.xqclamp_low_p.t)=0 v(xint1.xqclamp_low_n.t)=0
+.nodeset v(xint1.xqclamp_low_replica.t)=0 v(xint1.xqreplica.t)=0 v(xint1.xqtop.t)=0
+.nodeset v(xint2.xqin_p1.t)=0 v(xint2.xqin_p2.t)=0 v(xint2.xqin_n1.t)=0 v(xint2.xqin_n2.t)=0
+.nodeset v(xint2.xqclamp_p1.t)=0 v(xint2.xqclamp_p2.t)=0 v(xint2.xqclamp_n1.t)=0
+.nodeset v(xint2.xqclamp_n2.t)=0 v(xint2.xqclamp_low_p.t)=0 v(xint2.xqclamp_low_n.t)=0
+.nodeset v(xint2.xqreplica.t)=0 v(xint2.xqtop.t)=0
+.nodeset v(xqdac_p.t)=0 v(xqdac_n.t)=0
+
 .control
 set noaskquit
 

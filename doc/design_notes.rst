@@ -478,8 +478,10 @@ Reworked bias cell not adopted
     self-heating switched off in integrator1's npn devices, a diagnosis only, the cold corners
     converge, so Newton runs away thermally as it did with the Nx=1 copies of the first bias
     core. Two clean-clone runs of the whole sign-off lost int1_dc_gain and cmfb_phase_margin at
-    typ and fast_hot this way, so the earlier cell stays in the macro. It converges in
-    ``int1_ac`` at the three locked corners, and fails at ss_cold_high and ff_cold_low.
+    typ and fast_hot this way, so the earlier cell stays in the macro. It converged in
+    ``int1_ac`` at the three locked corners and failed at ss_cold_high and ff_cold_low, until the
+    testbench started the npn thermal nodes at ambient ("Operating point of int1_ac at the cold
+    crossings"). The reworked cell was not tried with that start.
 
     Further runs of ``int1_ac``'s operating point alone at all eight corners narrowed it without
     a cause. The bias cell with the testbench's loads converges everywhere. Without the DAC
@@ -549,6 +551,26 @@ Overload operating points in int1_ac
     differential source to +0.6 V and then -0.6 V in a transient from the balanced operating
     point, holds each level for 200 ns, and reads the worst Vce of both integrators' pairs over
     the last 100 ns of each hold (1.442, 1.445 and 1.460 V at typ, fast_hot and slow_cold).
+
+Operating point of int1_ac at the cold crossings
+    ``int1_ac``'s operating point failed at ss_cold_high (ss, 3.6 V, -40 C) and ff_cold_low (ff,
+    3.0 V, -40 C). The log shows a NaN from the npn self-heating model's temperature limit at the
+    first Newton step, then every node NaN, and gmin stepping, source stepping and the transient
+    operating point all fail. At ss and -40 C it converges with VCC at 3.1, 3.3 and 3.5 V, and at
+    3.6 V it converges at -10 C and fails at -30 C. A DC sweep of VCC from 3.5 to 3.6 V at
+    ss_cold_high reaches 3.6 V in smooth steps (x1 at 2.6179 V, vcm1 at 2.6207 V), so the circuit
+    has its operating point there and the solver's first guess runs away. Nodesets on the sweep's
+    258 nodes gave that point too, and so did nodesets on the 39 npn thermal nodes alone, even when
+    each was set to 0 (ambient), and nodesets on the 179 nodes that are neither thermal nor
+    substrate nodes. The 40 substrate nodes alone, or the thermal nodes of one block alone, did not
+    converge.
+
+    ``int1_ac`` now starts every npn's thermal node at ambient with a .nodeset. With it the
+    operating point converges at all eight corners. At typ, slow_cold and fast_hot every printed
+    figure is as before, apart from supply_rejection_db, which reads 168 to 170 dB, a difference
+    of two nearly equal sides (its last digit moved by 0.02 dB). A nodeset on a node that does not
+    exist is only a warning in ngspice, so a test checks that the list names every npn of the
+    bench and no other.
 
 Power-down current over 5 uA at fast_hot
     After the clock generator and flip-flop level changes, ``pd`` read 5.04 uA at fast_hot in the

@@ -193,7 +193,8 @@ item is in ``signoff/pending``.
      - Mismatch is three times its budget
      - blocks density_half_fs
      - pending: the reworked bias cell (I_Z sigma 1.28% on 24 ``bias`` samples at typ) is not
-       adopted because its operating point fails in ``int1_ac`` (design notes); DAC switches and
+       adopted because its operating point failed in ``int1_ac`` (design notes; not tried since
+       ``int1_ac`` starts the npn thermal nodes at ambient); DAC switches and
        integrator1 resistors are not resized yet. ``make mismatch``: density sigma 0.0154 over 30
        seeds at typ (density_spread)
      - ``loop_dc`` with 4 samples at every corner
