@@ -111,21 +111,24 @@ Two longer runs stay outside CI and keep every log in `build/`, failures too:
 ## Crossed corners
 
 `make crossed` runs `int1_ac`, `bias`, `pd` and `core_delay` once at corners that the supply and
-temperature ranges allow beyond the three locked ones. Figures from the runs of 2026-12-21 on the
-schematic, of this revision's circuits.
+temperature ranges allow beyond the three locked ones. Figures from one `make crossed` of
+2026-12-21 on the schematic, of this revision's circuits and testbenches (20 runs, 14.6 minutes
+of wall time one after another).
 
 | Corner | MOS, passives, npn | VCC, temperature | int1_ac | bias | pd | core_delay |
 |---|---|---|---|---|---|---|
-| ss_cold_high | ss, wcs, wcs | 3.6 V, -40 C | operating point fails | 43.6 ns, 57.6 deg | 2.36 uA | 103.2 ps |
+| ss_cold_high | ss, wcs, wcs | 3.6 V, -40 C | 50.4 dB, 58.3 deg | 43.6 ns, 57.6 deg | 2.36 uA | 103.2 ps |
 | ff_hot_low | ff, bcs, bcs | 3.0 V, 85 C | 47.1 dB, 53.5 deg | 50.7 ns, 61.4 deg | 1.45 uA | 85.6 ps |
-| ff_cold_low | ff, bcs, bcs | 3.0 V, -40 C | operating point fails | 42.4 ns, 54.6 deg | 1.85 uA | 90.8 ps |
+| ff_cold_low | ff, bcs, bcs | 3.0 V, -40 C | 53.1 dB, 57.1 deg | 42.4 ns, 54.6 deg | 1.85 uA | 90.8 ps |
 | passives_slow | tt, wcs, bcs | 3.3 V, 27 C | 50.9 dB, 56.1 deg | 49.5 ns, 59.6 deg | 1.77 uA | 103.5 ps |
 | passives_fast | tt, bcs, wcs | 3.3 V, 27 C | 46.3 dB, 55.6 deg | 44.6 ns, 59.0 deg | 1.76 uA | 89.5 ps |
 
-The failures are in `signoff/pending`. The `int1_ac` operating point fails at both cold crossings,
-so neither the gain nor the CMFB margin is known there. `core_delay` feeds the core from bench
-currents, so its column comes from the same testbench as the locked rows and does not use the
-bias cell. Its clock lines carry the macro's wire estimates.
+Every block meets its rows at every crossing. `int1_ac` finds its operating point at the two cold
+crossings because it starts each npn's thermal node at ambient; without that start the solver ran
+away thermally there (design notes, "Operating point of int1_ac at the cold crossings").
+`core_delay` feeds the core from bench currents, so its column comes from the same testbench as
+the locked rows and does not use the bias cell. Its clock lines carry the macro's wire estimates.
+The crossings run each block's shortest testbench only; no whole-loop or wake run is made there.
 
 ## Mismatch
 
