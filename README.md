@@ -64,7 +64,9 @@ loop_dc deck 512 s for 544 clocks (0.94 s a clock). The 29 whole-loop runs added
 of them stopped early, and `.ci/run` took 2300 s (38 minutes) on 8 cores with nothing else
 running, and ended in SIGNOFF OPEN. With every run finishing, a 2-core machine would need over two
 hours for the whole-loop runs alone, so CPU time per run must still come down before CI fits a
-2-core machine.
+2-core machine. A later clean-clone `.ci/run`, after the thermal start in `int1_ac`, gave the same
+figures and took 3452 s (58 minutes) on 8 cores with nothing else running; its loop_sine took
+2029 s of CPU time for the same 1312 clocks, so that machine ran about 1.5 times slower.
 
 
 ## Pins
