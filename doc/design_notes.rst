@@ -565,6 +565,11 @@ Operating point of int1_ac at the cold crossings
     substrate nodes. The 40 substrate nodes alone, or the thermal nodes of one block alone, did not
     converge.
 
+    At the operating point found at ss_cold_high and ff_cold_low no npn of the testbench has its
+    base-collector junction forward by more than 0.06 V (the two DAC replica devices, 0.055 and
+    0.058 V), and the largest Vce is 0.98 V (integrator1's low clamp), so no device is out of its
+    range where the solver failed.
+
     ``int1_ac`` now starts every npn's thermal node at ambient with a .nodeset. With it the
     operating point converges at all eight corners. At typ, slow_cold and fast_hot every printed
     figure is as before, apart from supply_rejection_db, which reads 168 to 170 dB, a difference
